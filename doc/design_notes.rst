@@ -2,8 +2,12 @@ Design notes
 ============
 
 Each entry is a failure met during the design, with its cause and the fix
-that went into the circuit or benches. Figures are from the schematic at the
-typical corner unless stated.
+that went into the circuit or benches. Every figure is from the schematic.
+Entries 1 to 3 come from exploratory S-parameter runs at the typical corner
+with an ideal bias stand-in in place of the bias mirror, and entries 4 to 6
+from block runs of the bias mirror and power switch at the three corners.
+Neither set of decks is kept. The closing figures of entries 1 and 7 are
+from the ``signoff run signoff/gain_block.toml`` run of 2026-12-23.
 
 1. Gain peaking and negative mu in the first cut
 ------------------------------------------------
@@ -25,7 +29,7 @@ under 1 dB of gain at 10 GHz. Q1 was reduced to ten emitters at 400 uA, which
 halves its junction capacitance on the input, and Cfb to 14 pF, which cuts
 its bottom-plate load on the pad from 95 fF to 66 fF. Rout went to 10 ohm
 and Rf to 290 ohm to restore the gain. The response is now flat within
-0.3 dB to 6 GHz with mu at least 1.17 from 10 MHz to 40 GHz.
+0.3 dB to 6 GHz with mu at least 1.16 from 10 MHz to 40 GHz at every corner.
 
 2. Base stopper on the cascode
 ------------------------------
@@ -77,8 +81,18 @@ reference shunt left the reference node at 100 mV with the enable low; at
 --------------------------------------------------------
 
 The function bench first read the off current 1 us after the enable fell
-and found 24 uA against the 10 uA limit. With the amplifier off, the
+and found 24 uA against the 10 uA limit (signoff sim, typical corner). With the amplifier off, the
 collector rises by about 0.13 V and the bench's 1 nF input block recharges
 through Rf and the 50 ohm source with a time constant of 0.34 us, and that
 current is drawn from vcc through the choke. The bench now reads the off
 current ten time constants after the edge, where it is 0.02 uA.
+
+8. Follower Vce at compression, fast and hot
+--------------------------------------------
+
+The follower Q1 peaks at 1.71 V at P1dB at the fast hot corner against the
+1.4 V BVceo minimum, and at 1.40 V at typical. At the fast corner Rc1 drops
+less and the Q1 emitter falls further as Q2 nears cut-off. Raising Rc1 would
+lower the peak, but it is bounded by the 0.3 V of forward Vbc allowed slow
+and cold, where the base sits highest. The row is reported only, and the
+case stays open on the pending list.

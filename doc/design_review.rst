@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had
 only the specification, the locked limits and the plan. Each finding below
 was a concrete failing case worked by hand on the kit's models. The plan
 carried every fix before design started. The last column names the bench or
-configuration that now covers the case, with its figure from the
-``signoff run signoff/gain_block.toml`` run recorded in section 3 (schematic,
-typical corner, unless stated).
+configuration that now covers the case, with its figure at the typical
+corner from the ``signoff run signoff/gain_block.toml`` run of 2026-12-23 on
+the schematic netlists.
 
 1. Findings on the plan
 -----------------------
