@@ -33,8 +33,8 @@ built. Worst is the worst of the tt, ss_cold and ff_hot corners.
 |-----|-------|---------|-------|----------|--------|--------|
 | s21, S21 at 2 GHz | 11.0 to 14.0 dB | 12.25 dB | 11.49 dB | ff_hot | schematic | met |
 | bandwidth, upper -3 dB frequency | at least 10 GHz | 14.57 GHz | 13.16 GHz | ss_cold | schematic | met |
-| s11, 0.1 to 6 GHz | at most -10 dB | -19.46 dB | -19.46 dB | tt | schematic | met |
-| s22, 0.1 to 6 GHz | at most -10 dB | -12.54 dB | -12.54 dB | tt | schematic | met |
+| s11, 0.1 to 6 GHz | at most -10 dB | -19.33 dB | -19.33 dB | tt | schematic | met |
+| s22, 0.1 to 6 GHz | at most -10 dB | -12.48 dB | -12.48 dB | tt | schematic | met |
 | stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.166 | 1.158 | ff_hot | schematic | met |
 | noise_figure at 2 GHz | at most 5.5 dB | 4.21 dB | 4.76 dB | ff_hot | schematic | met |
 | oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.94 dBm | +23.43 dBm | ff_hot | schematic | met |
