@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from measure import tone
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -66,16 +67,14 @@ def test_startup_settling_of_a_known_exponential(tmp_path):
     assert figures["final_ma"] == pytest.approx(20.0, rel=1e-3)
 
 
-def test_function_off_current_and_record(tmp_path):
+def test_function_off_current_and_record(cli, tmp_path):
     figures = run_case(tmp_path, "function", "function_load.sp")
     assert figures["off_ua"] == pytest.approx(7.0, rel=1e-3)
 
-    tone = subprocess.run(["python3", "measure/tone.py", "--file", str(tmp_path / "function.dat"),
-                           "--start", "250e-9", "--stop", "290e-9"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert tone.returncode == 0, tone.stderr
-    gain = float(re.search(r"gain_db = (\S+)", tone.stdout).group(1))
-    assert gain == pytest.approx(20 * math.log10(4), abs=0.02)
+    status, gains, _ = cli(tone.main, ["--file", tmp_path / "function.dat",
+                                       "--start", 250e-9, "--stop", 290e-9])
+    assert status == 0
+    assert gains["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
 
 
 # ------------------------------------------------------------------------------
