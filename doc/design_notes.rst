@@ -84,8 +84,9 @@ The function bench first read the off current 1 us after the enable fell
 and found 24 uA against the 10 uA limit (signoff sim, typical corner). With
 the amplifier off, the collector rises by about 0.13 V and the bench's 1 nF
 input block recharges through Rf and the 50 ohm source with a time constant
-of 0.34 us, and that current is drawn from vcc through the choke. The bench now reads the off
-current ten time constants after the edge, where it is 0.02 uA.
+of 0.34 us, and that current is drawn from vcc through the choke. The bench
+now reads the off current ten time constants after the edge, where it is
+0.02 uA.
 
 8. Follower Vce at compression, fast and hot
 --------------------------------------------
