@@ -8,24 +8,25 @@
 * Replica follower
 * ------------------------------------------------------------------------------
 
-* 1 emitter at 400 uA, the current density of Q1
+* 1 emitter at 200 uA, the current density of Q1
 XQ1r    c1r b1r e1r gnd     npn13G2 Nx=1
-* 1.41 kohm, 10 x Rc1, so Vce of Q1r tracks Q1
-XRc1r   vcc c1r gnd         rppd    w=0.5e-6    l=2.47e-6
-* 40 kohm, 10 x Rb, cancels the drop of Q1 base current in Rb
-XRb1r   ref b1r gnd         rppd    w=0.5e-6    l=77.5e-6
-* 2.4 kohm, 10 x R1
-XR1r    e1r gnd gnd         rppd    w=0.5e-6    l=4.40e-6
+* 3.4 kohm, 20 x Rc1, so Vce of Q1r tracks Q1
+XRc1r   vcc c1r gnd         rppd    w=0.5e-6    l=6.27e-6
+* 80 kohm, 20 x Rb, cancels the drop of Q1 base current in Rb
+XRb1r   ref b1r gnd         rppd    w=0.5e-6    l=155e-6
+* 4.8 kohm, 20 x R1
+XR1r    e1r gnd gnd         rppd    w=0.5e-6    l=8.98e-6
 
 * ------------------------------------------------------------------------------
 * Replica gain stage
 * ------------------------------------------------------------------------------
 
-* 1 emitter, 1/200 of Q2
+* 1 emitter at 95 uA, a quarter of the density of Q2
 XQ2r    c2r e1r e2r gnd     npn13G2 Nx=1
-* Ballast 1.59 kohm in rsil like Q2's, 6 % above 10 x 150 ohm. The reference
-* also supplies Q1 base current through Rb, so Q2r runs at 95 uA.
-XRe2r   e2r gnd gnd         rsil    w=1e-6      l=227.7e-6
+* Ballast 1.72 kohm, all rsil, where Q2 has half rsil and half rppd. The
+* replica drop grows faster with temperature than the Q2 drop, so the Q2
+* current rises when hot and offsets part of its falling gm.
+XRe2r   e2r gnd gnd         rsil    w=0.5e-6    l=122.5e-6
 * 5.6 kohm level shift, holds Vce of Q2r near 1.1 V, under BVceo when cold
 XRshift ref c2r gnd         rppd    w=0.5e-6    l=10.63e-6
 
@@ -33,7 +34,7 @@ XRshift ref c2r gnd         rppd    w=0.5e-6    l=10.63e-6
 * Base feed and loop compensation
 * ------------------------------------------------------------------------------
 
-* 4 kohm, with the 14 pF Cfb sets the 2.8 MHz low corner
+* 4 kohm, with the 16.5 pF Cfb sets the 2.4 MHz low corner
 XRb     ref base gnd        rppd    w=0.5e-6    l=7.5e-6
 * 10 pF, loop crossover near 6 MHz with over 110 deg of phase margin. Without
 * it the loop gain stays near 6 dB up to 300 MHz and crosses at 0.8 GHz.

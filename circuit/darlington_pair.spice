@@ -4,68 +4,53 @@
 
 .subckt darlington_pair base collector vcc gnd
 
-* follower, 10 emitters at 400 uA, small Cbe to keep the input lossy
-XQ1a    c1 b1 e1 gnd    npn13G2 Nx=5
-XQ1b    c1 b1 e1 gnd    npn13G2 Nx=5
+* ------------------------------------------------------------------------------
+* Follower
+* ------------------------------------------------------------------------------
 
-* base stopper, 10 ohm, damps the follower's negative input resistance
-XRs1    base b1 gnd     rsil w=2e-6 l=1.6e-6
+* 20 emitters at 200 uA, low base resistance for the noise figure
+XQ1a    c1 b1 e1 gnd    npn13G2 Nx=10
+XQ1b    c1 b1 e1 gnd    npn13G2 Nx=10
 
-* collector feed, about 140 ohm, keeps Vce1 near 1.0 V at 4 mA
-XRc1    vcc c1 gnd      rppd w=4e-6 l=1.9e-6
-* collector bypass, 10 pF, c1 is an AC ground so Cbc1 is not Miller multiplied
-XRd1    c1 cd1 gnd      rsil w=4e-6 l=1e-6
+* base stopper, about 7 ohm, damps the follower's negative input resistance
+XRs1    base b1 gnd     rsil w=2e-6 l=0.6e-6
+
+* Collector feed, 170 ohm, Vce1 near 0.9 V at tt. It holds the forward Vbc of Q1
+* under 0.3 V slow and cold and its peak Vce at compression fast and hot near
+* 1.5 V, and cannot lower both further.
+XRc1    vcc c1 gnd      rppd w=4e-6 l=2.35e-6
+* collector bypass, 10 pF, 16 ohm damper, c1 is an AC ground so Cbc1 is not Miller multiplied
+XRd1    c1 cd1 gnd      rsil w=4e-6 l=8e-6
 XCc1    cd1 gnd         cap_cmim w=82e-6 l=82e-6
+
+* The strap to Cc1 resonates with it inside the band, and 60 pH there takes mu
+* below 1 at 40 GHz. A 0.94 pF snubber drawn against Q1 holds c1 at AC
+* ground above that resonance.
+XRs1hf  c1 s1 gnd       rsil w=4e-6 l=1e-6
+XCs1hf  s1 gnd          cap_cmim w=25e-6 l=25e-6
 
 * follower pull-down, 240 ohm, 3.9 mA, 4 um wide for current density
 XR1     e1 gnd gnd      rppd w=4e-6 l=3.43e-6
 
-* gain stage, 200 emitters at 100 uA, one 150 ohm rsil ballast per device
+* ------------------------------------------------------------------------------
+* Gain stage
+* ------------------------------------------------------------------------------
+
+* 50 emitters at 400 uA, where fT is near 250 GHz
 XQ2a    collector e1 e2a gnd    npn13G2 Nx=10
 XQ2b    collector e1 e2b gnd    npn13G2 Nx=10
 XQ2c    collector e1 e2c gnd    npn13G2 Nx=10
 XQ2d    collector e1 e2d gnd    npn13G2 Nx=10
 XQ2e    collector e1 e2e gnd    npn13G2 Nx=10
-XQ2f    collector e1 e2f gnd    npn13G2 Nx=10
-XQ2g    collector e1 e2g gnd    npn13G2 Nx=10
-XQ2h    collector e1 e2h gnd    npn13G2 Nx=10
-XQ2i    collector e1 e2i gnd    npn13G2 Nx=10
-XQ2j    collector e1 e2j gnd    npn13G2 Nx=10
-XQ2k    collector e1 e2k gnd    npn13G2 Nx=10
-XQ2l    collector e1 e2l gnd    npn13G2 Nx=10
-XQ2m    collector e1 e2m gnd    npn13G2 Nx=10
-XQ2n    collector e1 e2n gnd    npn13G2 Nx=10
-XQ2o    collector e1 e2o gnd    npn13G2 Nx=10
-XQ2p    collector e1 e2p gnd    npn13G2 Nx=10
-XQ2q    collector e1 e2q gnd    npn13G2 Nx=10
-XQ2r    collector e1 e2r gnd    npn13G2 Nx=10
-XQ2s    collector e1 e2s gnd    npn13G2 Nx=10
-XQ2t    collector e1 e2t gnd    npn13G2 Nx=10
 
-XRe2a   e2a gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2b   e2b gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2c   e2c gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2d   e2d gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2e   e2e gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2f   e2f gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2g   e2g gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2h   e2h gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2i   e2i gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2j   e2j gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2k   e2k gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2l   e2l gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2m   e2m gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2n   e2n gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2o   e2o gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2p   e2p gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2q   e2q gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2r   e2r gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2s   e2s gnd gnd     rsil w=1e-6 l=20.3e-6
-XRe2t   e2t gnd gnd     rsil w=1e-6 l=20.3e-6
-
-* wire loads
-XCw1    c1 gnd          cparasitic c=10f
-XCw2    e1 gnd          cparasitic c=15f
-XCw3    b1 gnd          cparasitic c=5f
+* Degeneration is 3 ohm of rsil ballast and 3 ohm of shared rppd. Only half is
+* rsil, so its +3100 ppm/K moves the gain half as much over temperature. The
+* ballasts are 3 um wide for the 23 mA that Q2 draws with wcs resistors.
+XRe2a   e2a e2 gnd      rsil w=3e-6 l=5.2e-6
+XRe2b   e2b e2 gnd      rsil w=3e-6 l=5.2e-6
+XRe2c   e2c e2 gnd      rsil w=3e-6 l=5.2e-6
+XRe2d   e2d e2 gnd      rsil w=3e-6 l=5.2e-6
+XRe2e   e2e e2 gnd      rsil w=3e-6 l=5.2e-6
+XRe2    e2 gnd gnd      rppd w=100e-6 l=0.9e-6
 
 .ends darlington_pair

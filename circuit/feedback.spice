@@ -4,22 +4,22 @@
 
 .subckt feedback collector out in base gnd
 
-* feedback resistor, 290 ohm, sets gain and match together, carries no DC
-XRf     collector in gnd    rppd w=2e-6 l=1.97e-6
-* 20 fF across Rf, phase lead that flattens the gain above 10 GHz
-XCf     collector in        cap_cmim w=3.6e-6 l=3.6e-6
+* feedback resistor, 270 ohm, sets gain and match together, carries no DC
+XRf     collector in gnd    rppd w=2e-6 l=1.82e-6
+* 5 fF across Rf, phase lead that holds mu with the Q2 emitter strap inductance
+XCf     collector in        cap_cmim w=1.8e-6 l=1.8e-6
 
-* feedback DC block, 14 pF, bottom plate on the pad side
-XCfb    base in             cap_cmim w=97e-6 l=97e-6
+* feedback DC block, 16.5 pF, bottom plate on the pad side
+XCfb    base in             cap_cmim w=105e-6 l=105e-6
 
-* series output resistor, 10 ohm, outside the loop, 20 mA through 20 um
-XRout   collector out gnd   rsil w=20e-6 l=27.3e-6
+* series output resistor, 6.4 ohm, outside the loop, 20 mA through 20 um
+XRout   collector out gnd   rsil w=20e-6 l=17e-6
 
-* Port dampers, 50 ohm with 130 fF and 30 ohm with 120 fF. They make both
+* Port dampers, 50 ohm with 160 fF and 26 ohm with 150 fF. They make both
 * ports lossy above 20 GHz, which holds mu above 1 up to 40 GHz.
 XRsi    in si gnd           rsil w=1e-6 l=5.9e-6
-XCsi    si gnd              cap_cmim w=9.3e-6 l=9.3e-6
-XRso    out so gnd          rsil w=1e-6 l=3.03e-6
-XCso    so gnd              cap_cmim w=8.9e-6 l=8.9e-6
+XCsi    si gnd              cap_cmim w=10.3e-6 l=10.3e-6
+XRso    out so gnd          rsil w=1e-6 l=2.43e-6
+XCso    so gnd              cap_cmim w=9.9e-6 l=9.9e-6
 
 .ends feedback

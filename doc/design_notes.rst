@@ -7,7 +7,13 @@ Entries 1 to 3 come from exploratory S-parameter runs at the typical corner
 with an ideal bias stand-in in place of the bias mirror, and entries 4 to 6
 from block runs of the bias mirror and power switch at the three corners.
 Neither set of decks is kept. The closing figures of entries 1 and 7 are
-from the ``signoff run signoff/gain_block.toml`` run of 2026-12-23.
+from the ``signoff run signoff/gain_block.toml`` run of 2026-12-23. Entries
+9 to 16 come from exploratory S-parameter, noise, compression and loop-gain
+runs of the schematic with estimated wire loads (the netlists of the change
+and a copy of the project's benches, outside the repository) at the five
+corners and at the range crossings, on 2026-12-23. Those decks are not kept
+either. The final figures of the circuit are in the design review and the
+crossings table.
 
 1. Gain peaking and negative mu in the first cut
 ------------------------------------------------
@@ -97,3 +103,129 @@ less and the Q1 emitter falls further as Q2 nears cut-off. Raising Rc1 would
 lower the peak, but it is bounded by the 0.3 V of forward Vbc allowed slow
 and cold, where the base sits highest. The row is reported only, and the
 case stays open on the pending list.
+
+9. Gain and match lost when slow and hot
+----------------------------------------
+
+The first circuit gave S21 10.81 dB, S22 -7.68 dB and a noise figure of
+5.39 dB at ss, 2.375 V and 85 C, and S21 10.97 dB with S22 -8.64 dB with fast
+HBTs against slow passives at 85 C.
+
+Cause: near the design point the gain follows Rf / Ze and the port
+impedances follow Rf x Ze, where Ze is the emitter impedance of the gain
+stage. Ze was 7.5 ohm of rsil ballast (+3100 ppm/K) and 1.3 ohm of 1/gm, so
+it rose 18 % from 27 C to 85 C while Rf in rppd held. S21 fell 1.07 dB over
+that range and Zout rose from 64 ohm to 88 ohm. More bias current could not
+mend it, because 1/gm was only 15 % of Ze: 40 % more current gained 0.28 dB.
+A trial with rppd ballasts held S21 within 0.68 dB from -40 C to 85 C against
+2.42 dB, which confirmed the cause.
+
+Fix: the degeneration is split into a 3 ohm rsil ballast share and one
+3 ohm rppd to ground shared by the five Q2 devices, so only half of Re
+carries the rsil coefficient. The replica ballast stays all rsil, so its
+drop grows faster with temperature than the drop across Q2 and the Q2
+current rises when hot (18.2 mA at ss_cold, 19.6 mA at ss_hot). Rout fell
+from 10 ohm to 6.4 ohm and Rf to 270 ohm to centre the gain at 12.6 dB. At
+ss_hot S21 is now 11.94 dB and S22 -11.8 dB, and from -40 C to 85 C at tt
+S21 moves 1.26 dB.
+
+10. mu below 1 with the HBT and the passives skewed
+---------------------------------------------------
+
+The first circuit gave mu 0.759 at 13 GHz with slow HBTs against fast
+passives at 85 C, and 0.814 with the same skew at -40 C.
+
+Cause: Q2 ran 200 emitters at 100 uA each, where fT is near 110 GHz against
+a peak above 400 GHz, so the junction capacitance of the array set the
+loop's excess phase. That phase follows the HBT section, while the 20 fF
+across Rf and the port dampers follow the passive sections.
+
+Fix: Q2 is 50 emitters at 400 uA and Q3 20 emitters at 1 mA. The excess
+phase falls so far that the 20 fF across Rf is no longer needed, and it was
+removed. mu is now at least 1.17 at every corner and crossing, and the
+bandwidth rose from 14.6 GHz to 15.6 GHz at tt with estimated wire loads.
+
+11. Noise figure near its limit when hot
+----------------------------------------
+
+At 5.39 dB (ss_hot) the noise figure had 0.1 dB of margin before any
+extracted load. A noise breakdown at that corner gave 40 % of the
+amplifier's own noise to Q1, a quarter of it from Q1's base resistance, and
+19 % to the 10 ohm base stopper.
+
+Fix: Q1 is 20 emitters at 200 uA (two devices of Nx=10), which halves its
+base resistance, and the stopper is about 7 ohm. The replica follower runs
+at the new Q1 density, with Rc1r, Rb1r and R1r at 20 times Rc1, Rb and R1.
+The noise figure at ss_hot is 4.63 dB. Removing the stopper entirely gave
+3.95 dB but left mu at 1.088, so it stays.
+
+12. Strap inductance in the bypasses
+------------------------------------
+
+With the new circuit, 60 pH in series with Cc1 took mu to 1.02 at 40 GHz,
+100 pH took it to -0.56, and 60 pH in series with Cb3 took it to 0.94
+(skew_hot). A strap of 40 um to 60 um has that much.
+
+Cause: each large bypass resonates with its own strap inside the band, and
+above that resonance the Q1 collector or the Q3 base looks inductive. The
+follower's input then shows negative resistance near 40 GHz, and the
+common-base stage's emitter peaks.
+
+Fix: a 4 ohm and 0.94 pF snubber drawn against Q1's collector, and a 13 ohm
+and 0.47 pF snubber against each Q3 base, keep both nodes lossy above the
+resonance of the large plates. The Cc1 damper went from 4 ohm to 16 ohm. A
+small undamped capacitor at the Q3 base made it worse (mu -0.9 with 15 pH in
+its own strap), because it forms a high-Q resonance near 40 GHz. With the
+snubbers, 100 pH on Cc1 with 20 pH on the Q1 snubber gave mu of at least
+1.15, and 60 pH on Cb3 with 15 pH on the Q3 snubbers at least 1.12. The Q2
+emitter return carries the degeneration and cannot be bypassed: 30 pH there
+gave mu 1.125 and 40 pH 1.055 (skew_hot), so Re2 is drawn right under the Q2
+row.
+
+13. Replica current short after the new Q1 density
+--------------------------------------------------
+
+With Q1r at the density of the new Q1, the output-stage current fell to
+17.0 mA at tt. The replica ballast was raised from 1.5 kohm to 1.72 kohm of
+rsil, which gives 19.1 mA. The replica loop, broken at the Q1r base with a
+series voltage source, crosses over between 3.2 MHz (ss_hot) and 10 MHz
+(slow HBTs against fast passives at -40 C) with 114 degrees to 126 degrees
+of phase margin at the five corners and two crossings.
+
+14. Follower Vce at compression, fast and hot, after the change
+----------------------------------------------------------------
+
+The new circuit first took Q1 to 1.70 V at P1dB at ff_hot (1.37 V at tt),
+since Rc1 was still 140 ohm. The DC Vce of Q1 follows vcc one for one,
+because c1 hangs a fixed drop below the supply, while the swing is on the
+emitter. Rc1 was raised to 170 ohm, with Rc1r at 20 times that. The peak at
+ff_hot fell to 1.48 V with the output P1dB unchanged (10.97 dBm), and Vce1
+at ss_cold fell from 0.78 V to 0.66 V, which puts the forward Vbc of Q1 at
+the 0.3 V allowed there. A feed that does not follow vcc would lower both,
+but none was found that fits the headroom. The row is reported only and
+stays open.
+
+15. Q2 emitter return inductance at the cold skew
+--------------------------------------------------
+
+The review of the change found that with slow HBTs against fast passives at
+-40 C, and every bypass strap at its budget (100 pH on Cc1, 20 pH on the Q1
+snubber, 60 pH on each Cb3 plate, 15 pH on each Q3 snubber), 20 pH in the
+Q2 emitter return gave mu 1.024 and 30 pH 0.923.
+
+Cause: without the capacitor across Rf the loop had only just enough phase
+margin at that corner, and inductance in series with the degeneration adds
+phase lag inside the loop.
+
+Fix: a 5 fF cap_cmim (1.8 um square) across Rf again. With the same strap
+budgets, 30 pH in the emitter return gives at least 1.084 there. It costs
+about 0.9 GHz of bandwidth at ss_hot (11.8 GHz on the schematic with
+estimated wire loads), a smaller capacitor than the first circuit's 20 fF.
+
+16. Ballast current density
+---------------------------
+
+The review also found the 2 um rsil ballasts at 2.29 mA/um with wcs
+resistors and fast HBTs at 85 C, where Q2 draws 22.9 mA, against about
+2 mA/um for rsil. They are 3 um wide and 5.2 um long now, still 15 ohm,
+at 1.5 mA/um.
