@@ -33,3 +33,12 @@ Rleak       top iref        1meg
 .subckt bench_enable en level
 Rsource     level en        1k
 .ends bench_enable
+
+* ------------------------------------------------------------------------------
+* Reference, 100 uA stepping to 110 uA in 2 ns at edge, from its own 2.5 V
+* ------------------------------------------------------------------------------
+.subckt bench_reference_step iref edge=5u
+Vsupply     top 0           2.5
+Iref        top iref        pwl(0 100u {edge} 100u {edge + 2n} 110u)
+Rleak       top iref        1meg
+.ends bench_reference_step

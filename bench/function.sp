@@ -27,6 +27,8 @@ Rload       port2 0         50
 * Gain is read over 250 ns to 290 ns, after the choke has rung out. The off
 * current is the whole vcc supply, core pin and choke, over 3.8 us to 4 us,
 * ten time constants after the 1 nF input block starts to recharge through Rf.
+* The off-state voltages across Q2 and Q3 are read in the same window, Vce of
+* Q2 to the shared emitter node e2.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,6 +37,16 @@ tran 25p 4u 0 25p
 meas tran off_current avg i(Vcc) from=3.8u to=4u
 let off_ua = -off_current * 1e6
 echo "off_ua = $&off_ua"
+meas tran off_c3 avg v(xdut.c3) from=3.8u to=4u
+meas tran off_c2 avg v(xdut.c2) from=3.8u to=4u
+meas tran off_b2 avg v(xdut.xpair.e1) from=3.8u to=4u
+meas tran off_e2 avg v(xdut.xpair.e2) from=3.8u to=4u
+let vce_off_q2_v = off_c2 - off_e2
+let vcb_off_q2_v = off_c2 - off_b2
+let vce_off_q3_v = off_c3 - off_c2
+echo "vce_off_q2_v = $&vce_off_q2_v"
+echo "vcb_off_q2_v = $&vcb_off_q2_v"
+echo "vce_off_q3_v = $&vce_off_q3_v"
 linearize v(source) v(port2)
 let src = v(source)
 let out = v(port2)

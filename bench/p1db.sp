@@ -25,17 +25,19 @@ Xchoke      vcc out         bench_choke
 Xblock2     out port2       bench_block
 Rload       port2 0         50
 
+* The five Q2 emitters are alike, so extraction cannot name them apart. Vce of
+* Q2 is taken to the shared node e2, which adds the 60 mV ballast drop.
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 5p 960n 0 5p
-linearize v(source) v(port2) v(xdut.xpair.c1) v(xdut.xpair.e1) v(xdut.c2) v(xdut.xpair.e2a) v(xdut.c3)
+linearize v(source) v(port2) v(xdut.xpair.c1) v(xdut.xpair.e1) v(xdut.c2) v(xdut.xpair.e2) v(xdut.c3)
 + v(xdut.xbias.c1r) v(xdut.xbias.e1r) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
 let src = v(source)
 let out = v(port2)
 let vce_q1 = v(xdut.xpair.c1) - v(xdut.xpair.e1)
-let vce_q2 = v(xdut.c2) - v(xdut.xpair.e2a)
+let vce_q2 = v(xdut.c2) - v(xdut.xpair.e2)
 let vce_q3 = v(xdut.c3) - v(xdut.c2)
 let vce_q1r = v(xdut.xbias.c1r) - v(xdut.xbias.e1r)
 let vce_q2r = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)

@@ -6,9 +6,10 @@ Vcc         vcc 0           {vdd}
 Xref        iref            bench_reference
 
 * ------------------------------------------------------------------------------
-* Enable low, rising at 1 us
+* Enable low, rising at 1 us, or high throughout with enabled_from_start = 1
 * ------------------------------------------------------------------------------
-Venable     level 0         pulse(0 {vdd} 1u 1n 1n 100u 200u)
+.param enabled_from_start = 0
+Venable     level 0         pulse({enabled_from_start * vdd} {vdd} 1u 1n 1n 100u 200u)
 Xen         en level        bench_enable
 
 Rsource     port1 0         50
@@ -21,14 +22,36 @@ Rload       port2 0         50
 
 * The final current is the mean over 19 us to 20 us. Settling is the last
 * time the choke current lies outside 2 % of it, counted from the enable edge.
+* The second run holds the enable high from the start, and its final current
+* is the one the first must reach. Every measure is preset to a sentinel and
+* checked, because a failed meas leaves its vector as it was.
 .control
+let missing = -1e30
 tran 2n 20u 0 2n
+set started = $curplot
+let final = missing
 meas tran final avg i(Vsense) from=19u to=20u
 let outside = abs(i(Vsense) - final) gt 0.02 * abs(final)
 let last_outside = vecmax(time * outside)
 let settle_us = (last_outside - 1u) * 1e6
 let final_ma = final * 1e3
-echo "settle_us = $&settle_us"
-echo "final_ma = $&final_ma"
+
+alterparam enabled_from_start = 1
+reset
+tran 10n 20u
+let final_held = missing
+meas tran final_held avg i(Vsense) from=19u to=20u
+let final = {$started}.final
+let settle_us = {$started}.settle_us
+let final_ma = {$started}.final_ma
+let measured = (final ne missing) and (final_held ne missing) and (vecmax({$started}.time) ge 20u) and (vecmax(time) ge 20u)
+if measured
+  let final_error_pct = abs(final - final_held) / abs(final_held) * 100
+  echo "settle_us = $&settle_us"
+  echo "final_ma = $&final_ma"
+  echo "final_error_pct = $&final_error_pct"
+else
+  echo "startup: error: a measure did not run or a record ends before 20 us"
+end
 .endc
 .end

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -65,11 +66,47 @@ def test_startup_settling_of_a_known_exponential(tmp_path):
     figures = run_case(tmp_path, "startup", "startup_ramp.sp")
     assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.02)
     assert figures["final_ma"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["final_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_startup_final_error_against_the_held_run(tmp_path):
+    figures = run_case(tmp_path, "startup", "startup_offset.sp")
+    assert figures["final_ma"] == pytest.approx(19.0, rel=1e-3)
+    # 19 mA against 20 mA, so 5 % of the held current and not 5.26 % of 19 mA
+    assert figures["final_error_pct"] == pytest.approx(5.0, abs=0.02)
+
+
+def second_order_settling(zeta, band):
+    """Last time, in undamped radians, that a unit step response lies outside band."""
+    damped = math.sqrt(1 - zeta ** 2)
+    angle = np.linspace(0, 20 / zeta, 400001)
+    error = np.exp(-zeta * angle) * (np.cos(damped * angle) + zeta / damped * np.sin(damped * angle))
+    return float(angle[np.abs(error) > band].max())
+
+
+def test_bias_step_of_an_underdamped_loop(tmp_path):
+    figures = run_case(tmp_path, "bias_step", "bias_step_rlc.sp")
+    zeta, natural = 0.5, 2 * math.pi * 1e6
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    settle = second_order_settling(zeta, 0.02) / natural
+    assert figures["overshoot_pct"] == pytest.approx(100 * overshoot, abs=0.3)
+    assert figures["settle_us"] == pytest.approx(settle * 1e6, abs=0.02)
+    assert figures["step_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_bias_step_of_a_falling_first_order_loop(tmp_path):
+    figures = run_case(tmp_path, "bias_step", "bias_step_rc.sp")
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(50), abs=0.02)
+    assert figures["step_pct"] == pytest.approx(-100 * 2 / 22, abs=0.01)
 
 
 def test_function_off_current_and_record(cli, tmp_path):
     figures = run_case(tmp_path, "function", "function_load.sp")
     assert figures["off_ua"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["vce_off_q2_v"] == pytest.approx(2.09, abs=1e-3)
+    assert figures["vcb_off_q2_v"] == pytest.approx(2.05, abs=1e-3)
+    assert figures["vce_off_q3_v"] == pytest.approx(0.30, abs=1e-3)
 
     status, gains, _ = cli(tone.main, ["--file", tmp_path / "function.dat",
                                        "--start", 250e-9, "--stop", 290e-9])
@@ -84,6 +121,16 @@ def test_function_off_current_and_record(cli, tmp_path):
 def test_startup_without_sense_source_gives_no_figure(tmp_path):
     figures = run_case(tmp_path, "startup", "startup_ramp.sp", drop="Vsense")
     assert "settle_us" not in figures
+
+
+def test_startup_without_sense_source_gives_no_final_error(tmp_path):
+    figures = run_case(tmp_path, "startup", "startup_offset.sp", drop="Vsense")
+    assert "final_error_pct" not in figures and "final_ma" not in figures
+
+
+def test_bias_step_without_sense_source_gives_no_figure(tmp_path):
+    figures = run_case(tmp_path, "bias_step", "bias_step_rlc.sp", drop="Vsense")
+    assert not {"overshoot_pct", "settle_us", "step_pct"} & set(figures)
 
 
 def test_bias_without_sense_source_gives_no_figure(tmp_path):
