@@ -9,12 +9,21 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN     := signoff/gain_block.toml
 CORNER   ?= tt
 
-.PHONY: sim test pytest signoff deps clean
+CROSSINGS        := tests/crossings.toml
+CROSSING_BENCHES := sparams noise bias startup
+CROSSING_CORES   ?= 3
+
+# The layout needs the interpreter that carries the klayout module.
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout/gain_block.gds
+LAYOUT_PNG := doc/layout.png
+
+.PHONY: sim test pytest signoff crossings layout layout-png deps clean
 
 # ------------------------------------------------------------------------------
 # Main figures at one corner
 # ------------------------------------------------------------------------------
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim $(MAIN) sparams  --corner $(CORNER)
 	$(SIGNOFF) sim $(MAIN) noise    --corner $(CORNER)
 	$(SIGNOFF) sim $(MAIN) function --corner $(CORNER)
@@ -23,17 +32,43 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "=== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Range crossings, outside CI
+# ------------------------------------------------------------------------------
+# signoff sim exits 1 when a row is missed or not measured, and the table shows
+# both, so only other exit codes stop the run.
+crossings: deps
+	@cases="$$($(PYTHON) tests/crossings_table.py --config $(CROSSINGS) --cases)" || exit 1; \
+	rm -rf build/crossings; \
+	for case in $$cases; do \
+		echo "=== $(SIGNOFF) sim $(CROSSINGS) --corner $$case"; \
+		$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$case \
+			--samples 0 -j $(CROSSING_CORES) --out build/crossings/$$case; \
+		status=$$?; \
+		test $$status -le 1 || exit $$status; \
+	done
+	$(PYTHON) tests/crossings_table.py --config $(CROSSINGS)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/gain_block.py $(LAYOUT)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/snapshot.py $(LAYOUT) $(LAYOUT_PNG)
 
 # ------------------------------------------------------------------------------
 # Python packages

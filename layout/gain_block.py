@@ -1,0 +1,766 @@
+# ==============================================================================
+# gain_block.py    layout of the Darlington-cascode gain block
+# ==============================================================================
+import math
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("gain_block.py: no klayout module in this Python, run it with $PYTHON_EXE")
+
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("gain_block.py: PDK_ROOT is not set")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gain_block.gds"
+
+# ------------------------------------------------------------------------------
+# Devices, sizes as in circuit/*.spice
+# ------------------------------------------------------------------------------
+# A cap_cmim above the kit's 5625 um2 per device (MIM.g) is drawn as two plates
+# in parallel with the same total area, which LVS merges back into one device.
+
+DEVICES = [
+    # device    PCell      parameters
+    ("Q1a",     "npn13G2", "Nx=10"),
+    ("Q1b",     "npn13G2", "Nx=10"),
+    ("Rs1",     "rsil",    "w=2u     l=0.6u"),
+    ("Rc1",     "rppd",    "w=4u     l=2.35u"),
+    ("Rd1",     "rsil",    "w=4u     l=8u"),
+    ("Cc1",     "cmim",    "w=82u    l=82u"),
+    ("Rs1hf",   "rsil",    "w=4u     l=1u"),
+    ("Cs1hf",   "cmim",    "w=25u    l=25u"),
+    ("R1",      "rppd",    "w=4u     l=3.43u"),
+    ("Q2a",     "npn13G2", "Nx=10"),
+    ("Q2b",     "npn13G2", "Nx=10"),
+    ("Q2c",     "npn13G2", "Nx=10"),
+    ("Q2d",     "npn13G2", "Nx=10"),
+    ("Q2e",     "npn13G2", "Nx=10"),
+    ("Re2a",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2b",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2c",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2d",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2e",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2",     "rppd",    "w=100u   l=0.9u"),
+    ("Q3a",     "npn13G2", "Nx=10"),
+    ("Q3b",     "npn13G2", "Nx=10"),
+    ("Rtop",    "rppd",    "w=2u     l=4.5u"),
+    ("Rbot",    "rppd",    "w=2u     l=14.2u"),
+    ("Cb3a",    "cmim",    "w=82u    l=82u"),
+    ("Cb3b",    "cmim",    "w=82u    l=82u"),
+    ("Rs3a",    "rsil",    "w=4u     l=6.3u"),
+    ("Cs3a",    "cmim",    "w=17.7u  l=17.7u"),
+    ("Rs3b",    "rsil",    "w=4u     l=6.3u"),
+    ("Cs3b",    "cmim",    "w=17.7u  l=17.7u"),
+    ("Rf",      "rppd",    "w=2u     l=1.82u"),
+    ("Cf",      "cmim",    "w=1.8u   l=1.8u"),
+    ("Cfb",     "cmim",    "w=105u   l=105u"),
+    ("Rout",    "rsil",    "w=20u    l=17u"),
+    ("Rsi",     "rsil",    "w=1u     l=5.9u"),
+    ("Csi",     "cmim",    "w=10.3u  l=10.3u"),
+    ("Rso",     "rsil",    "w=1u     l=2.43u"),
+    ("Cso",     "cmim",    "w=9.9u   l=9.9u"),
+    ("Q1r",     "npn13G2", "Nx=1"),
+    ("Rc1r",    "rppd",    "w=0.5u   l=6.27u"),
+    ("Rb1r",    "rppd",    "w=0.5u   l=155u"),
+    ("R1r",     "rppd",    "w=0.5u   l=8.98u"),
+    ("Q2r",     "npn13G2", "Nx=1"),
+    ("Re2r",    "rsil",    "w=0.5u   l=122.5u"),
+    ("Rshift",  "rppd",    "w=0.5u   l=10.63u"),
+    ("Rb",      "rppd",    "w=0.5u   l=7.5u"),
+    ("Cref",    "cmim",    "w=81.6u  l=81.6u"),
+    ("Minvp",   "pmosHV",  "w=2u     l=0.45u  ng=1"),
+    ("Minvn",   "nmosHV",  "w=1u     l=0.45u  ng=1"),
+    ("Mshunt",  "nmosHV",  "w=4u     l=0.45u  ng=1"),
+    ("Mfoot",   "nmosHV",  "w=100u   l=0.45u  ng=10"),
+]
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+GRID     = 0.005
+METAL    = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+TEXT     = {1: (8, 25), 2: (10, 25), 5: (67, 25), 6: (126, 25)}
+CUT      = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+CUT_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+CUT_GAP  = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
+CUT_EDGE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42}
+POLY     = (5, 0)
+CONTACT  = (6, 0)
+NWELL    = (31, 0)
+THICKOX  = (44, 0)
+
+PITCH_HBT   = 23.35     # Nx=10 devices side by side, pSD edges abutting
+PLATE_GAP   = 1.2       # MIM to MIM inside one split capacitor
+MIM_MARGIN  = 0.6       # Metal5 around the MIM (MIM.c)
+MIM_MAX     = 5625.0    # um2 per MIM device (MIM.g)
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("gain_block")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def params(name):
+    for device, pcell, text in DEVICES:
+        if device == name:
+            values = {}
+            for item in text.split():
+                key, value = item.split("=")
+                values[key] = int(value) if key in ("Nx", "ng") else value
+            return pcell, values
+    raise KeyError(f"device {name} is not in the table")
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def size(name, key):
+    return microns(params(name)[1][key])
+
+
+def plate_count(name):
+    return math.ceil(size(name, "w") * size(name, "l") / MIM_MAX)
+
+
+def shape(layer, x1, y1, x2, y2):
+    if x2 - x1 < GRID or y2 - y1 < GRID:
+        raise ValueError(f"empty shape on {layer}: {x1} {y1} {x2} {y2}")
+    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def metal(level, x1, y1, x2, y2):
+    shape(METAL[level], x1, y1, x2, y2)
+
+
+def cuts(level, x1, y1, x2, y2):
+    size, gap, edge = CUT_SIZE[level], CUT_GAP[level], CUT_EDGE[level]
+    width, height = x2 - x1 - 2 * edge, y2 - y1 - 2 * edge
+    columns = int((width + gap + 1e-6) // (size + gap))
+    rows = int((height + gap + 1e-6) // (size + gap))
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for via{level} in {x1} {y1} {x2} {y2}")
+    left = x1 + (x2 - x1 - columns * size - (columns - 1) * gap) / 2
+    bottom = y1 + (y2 - y1 - rows * size - (rows - 1) * gap) / 2
+    left, bottom = snap(left), snap(bottom)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + gap)
+            y = bottom + row * (size + gap)
+            shape(CUT[level], x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(x1, y1, x2, y2, low, high):
+    for level in range(low, high + 1):
+        metal(level, x1, y1, x2, y2)
+    for level in range(low, high):
+        cuts(level, x1, y1, x2, y2)
+
+
+def label(level, text, x, y):
+    top.shapes(layout.layer(*TEXT[level])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+class Part:
+    """One PCell instance with its pin shapes in top-cell coordinates."""
+
+    def __init__(self, name, x, y, pcell=None, values=None, turn=0):
+        if pcell is None:
+            pcell, values = params(name)
+        self.name = name
+        self.cell = layout.create_cell(pcell, "SG13_dev", values)
+        if self.cell is None:
+            raise RuntimeError(f"PCell {pcell} did not draw {name}")
+        self.x, self.y = snap(x), snap(y)
+        self.trans = db.DTrans(turn, False, db.DVector(self.x, self.y))
+        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+
+    def boxes(self, layer):
+        found = []
+        index = layout.find_layer(*layer)
+        if index is None:
+            return found
+        shapes = self.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if not shapes.shape().is_text():
+                box = shapes.shape().dbbox().transformed(shapes.dtrans())
+                found.append(box.transformed(self.trans))
+            shapes.next()
+        return found
+
+
+class Hbt(Part):
+    def __init__(self, name, x, y):
+        super().__init__(name, x, y)
+        strips = sorted(self.boxes(METAL[1]), key=lambda box: box.width())[-2:]
+        self.collector = max(strips, key=lambda box: box.bottom)
+        self.base = min(strips, key=lambda box: box.bottom)
+        self.emitter = self.boxes(METAL[2])[0]
+        self.bbox = self.cell.dbbox().moved(db.DVector(self.x, self.y))
+
+
+class Resistor(Part):
+    """Resistor body with its lower left corner at (x, y), along x when lying."""
+
+    def __init__(self, name, x, y, lying=False):
+        pcell, values = params(name)
+        values = dict(values, b=0)
+        self.width = microns(values["w"])
+        self.length = microns(values["l"])
+        if lying:
+            super().__init__(name, x + self.length, y, pcell, values, turn=1)
+            self.bottom, self.top = sorted(self.boxes(METAL[1]), key=lambda box: box.left)
+        else:
+            super().__init__(name, x, y, pcell, values)
+            self.bottom, self.top = sorted(self.boxes(METAL[1]), key=lambda box: box.bottom)
+
+
+class Mos(Part):
+    def __init__(self, name, x, y):
+        super().__init__(name, x, y)
+        self.strips = sorted(self.boxes(METAL[1]), key=lambda box: box.left)
+        self.gates = sorted(self.boxes(POLY), key=lambda box: box.left)
+
+
+def capacitor(name, x, y, plate_width=None):
+    """Draws the plates of one cap_cmim from the lower left corner of its Metal5."""
+    width, length = size(name, "w"), size(name, "l")
+    plates = plate_count(name)
+    if plate_width is None:
+        plate_width = width / plates
+    plate_length = math.floor(width * length / plates / plate_width * 100) / 100
+    area = plates * plate_width * plate_length
+    if abs(area - width * length) > 0.002 * width * length or area / plates > MIM_MAX:
+        raise ValueError(f"{name}: {plates} plates of {plate_width} x {plate_length} um "
+                         f"for {width * length:.1f} um2")
+    step = plate_width + PLATE_GAP
+    plate_box = db.DBox()
+    for plate in range(plates):
+        part = Part(name, x + MIM_MARGIN + plate * step, y + MIM_MARGIN, "cmim",
+                    {"w": f"{plate_width:.2f}u", "l": f"{plate_length:.2f}u"})
+        for box in part.boxes(METAL[6]):
+            plate_box += box
+    top_plates[name] = plate_box
+    right = x + 2 * MIM_MARGIN + plates * plate_width + (plates - 1) * PLATE_GAP
+    upper = y + 2 * MIM_MARGIN + plate_length
+    if plates > 1:
+        # TopMetal1 across the plate gap
+        shape(METAL[6], x + MIM_MARGIN + 0.4, y + MIM_MARGIN + 0.05,
+              right - MIM_MARGIN - 0.4, upper - MIM_MARGIN - 0.05)
+    return db.DBox(x, y, right, upper)
+
+
+top_plates = {}
+
+
+def column_plate(first, second, height):
+    """Plate width that stacks two split capacitors into one column of this height."""
+    plates = plate_count(first)
+    if plate_count(second) != plates:
+        raise ValueError(f"{first} and {second} need the same number of plates to share a column")
+    total = sum(size(name, "w") * size(name, "l") / plates for name in (first, second))
+    return math.ceil(total / (height - 4 * MIM_MARGIN - COLUMN_GAP) * 100) / 100
+
+
+def hbt_collector(hbt, top_edge):
+    """Via1 row along the collector strip and a Metal2 strap above it."""
+    strip = hbt.collector
+    metal(2, strip.left, strip.bottom, strip.right, top_edge)
+    cuts(1, strip.left + 0.2, strip.bottom, strip.right - 0.2, strip.top)
+
+
+def hbt_emitter(hbt):
+    """Via2 array over the emitter plate and Metal3 above it."""
+    plate = hbt.emitter
+    metal(3, plate.left, plate.bottom, plate.right, plate.top)
+    cuts(2, plate.left, plate.bottom, plate.right, plate.top)
+
+
+def gate_contact(x_center, y_bottom):
+    """Poly pad with one contact and its Metal1, above y_bottom."""
+    shape(POLY, x_center - 0.225, y_bottom, x_center + 0.225, y_bottom + 0.6)
+    shape(CONTACT, x_center - 0.08, y_bottom + 0.3, x_center + 0.08, y_bottom + 0.46)
+    metal(1, x_center - 0.18, y_bottom + 0.2, x_center + 0.18, y_bottom + 0.56)
+    return db.DBox(x_center - 0.18, y_bottom + 0.2, x_center + 0.18, y_bottom + 0.56)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Three columns: Cb3a over Cfb on the left, the transistors with Cc1 under them
+# in the core, Cb3b over Cref on the right. The output current runs straight up
+# the core: gnd strap, Re2, ballasts, Q2 row, c2 bus, Q3 pair, Rout, out.
+
+HEIGHT     = 158.0
+COLUMN_GAP = 2.0
+GAP_LEFT   = 5.0
+GAP_RIGHT  = 7.0
+CORE_WIDTH = 119.0
+
+left_plate = column_plate("Cb3a", "Cfb", HEIGHT)
+cfb = capacitor("Cfb", 0.0, 0.0, left_plate)
+cb3a = capacitor("Cb3a", 0.0, cfb.top + COLUMN_GAP, left_plate)
+
+X0 = snap(cfb.right + GAP_LEFT)
+X1 = X0 + CORE_WIDTH
+XR = X1 + GAP_RIGHT
+
+right_plate = column_plate("Cb3b", "Cref", HEIGHT)
+cref = capacitor("Cref", XR, 0.0, right_plate)
+cb3b = capacitor("Cb3b", XR, cref.top + COLUMN_GAP, right_plate)
+
+Y2 = HEIGHT - 39.4                          # Q2 row
+Y3 = Y2 + 15.0                              # Q3 pair
+YB = Y2 - 4.2 - size("Re2a", "l")           # ballasts, EXTBlock 0.31 under the Q2 pSD
+YR = YB - 2.45                              # Re2
+Y1 = YR - 7.35                              # Q1 row
+XC = X0 + 4.35 + 2 * PITCH_HBT + 8.325   # row centre, under the Q2c emitters
+
+# ------------------------------------------------------------------------------
+# Gain stage: Q2 row, ballasts, Re2 and gnd strap
+# ------------------------------------------------------------------------------
+
+q2 = [Hbt(f"Q2{letter}", X0 + 4.35 + index * PITCH_HBT, Y2) for index, letter in enumerate("abcde")]
+re2 = Resistor("Re2", XC - size("Re2", "w") / 2, YR)
+ballasts = [Resistor(f"Re2{letter}", q.emitter.center().x - size("Re2a", "w") / 2, YB)
+            for q, letter in zip(q2, "abcde")]
+
+bus_bottom = q2[0].collector.bottom
+c2_bus = db.DBox(q2[0].collector.left, bus_bottom, q2[-1].collector.right, Y2 + 7.0)
+metal(3, c2_bus.left, c2_bus.bottom, c2_bus.right, c2_bus.top)
+
+e1_bus = db.DBox(X0 + 1.0, Y2 - 2.6, q2[-1].base.right, Y2 - 1.5)
+metal(2, e1_bus.left, e1_bus.bottom, e1_bus.right, e1_bus.top)
+
+for q, ballast in zip(q2, ballasts):
+    hbt_collector(q, Y2 + 3.0)
+    cuts(2, q.collector.left, q.collector.bottom, q.collector.right, Y2 + 3.0)
+    hbt_emitter(q)
+    metal(1, q.base.left, e1_bus.bottom, q.base.right, q.base.top)
+    cuts(1, q.base.left, e1_bus.bottom, q.base.right, e1_bus.top)
+    # ballast to emitter
+    pad = db.DBox(ballast.x - 1.0, ballast.top.bottom, ballast.x + ballast.width + 1.0, Y2 - 2.95)
+    stack(pad.left, pad.bottom, pad.right, pad.top, 1, 3)
+    metal(3, pad.left, pad.bottom, pad.right, q.emitter.top)
+    # ballast to e2
+    metal(1, ballast.x - 1.0, re2.top.bottom, ballast.x + ballast.width + 1.0, ballast.bottom.top)
+
+e2_strip = db.DBox(re2.top.left, re2.top.bottom, re2.top.right, ballasts[0].bottom.top)
+metal(1, e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top)
+stack(e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top, 1, 2)
+
+# The Re2 return stack skips Metal4 where the replica lanes pass down.
+gnd_strap = db.DBox(re2.bottom.left, YR - 2.2, re2.bottom.right, re2.bottom.top)
+metal(1, gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top)
+stack(gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top, 1, 3)
+replica_lane = (XC - 3.6, XC + 3.6)
+for x1, x2 in ((gnd_strap.left, replica_lane[0]), (replica_lane[1], gnd_strap.right)):
+    stack(x1, gnd_strap.bottom, x2, gnd_strap.top, 3, 5)
+gnd_m5 = db.DBox(cb3a.right - 1.0, YR - 2.85, cb3b.left + 1.0, YR + 0.65)
+metal(5, gnd_m5.left, gnd_m5.bottom, gnd_m5.right, gnd_m5.top)
+metal(5, gnd_m5.left, cfb.top + 1.0, gnd_strap.left + 2.0, gnd_m5.top)
+metal(5, gnd_strap.right - 2.0, cfb.top + 1.0, gnd_m5.right, gnd_m5.top)
+
+# ------------------------------------------------------------------------------
+# Cascode: Q3 pair, c2 feed, Cb3 straps and divider
+# ------------------------------------------------------------------------------
+
+q3a = Hbt("Q3a", XC - PITCH_HBT / 2 - 8.325, Y3)
+q3b = Hbt("Q3b", XC + PITCH_HBT / 2 - 8.325, Y3)
+lane = (XC - 3.2, XC + 3.2)      # kept free of Metal3 above Q2r
+for q in (q3a, q3b):
+    hbt_collector(q, Y3 + 4.93)
+    hbt_emitter(q)
+metal(3, q3a.emitter.left, bus_bottom, lane[0], q3a.emitter.top)
+metal(3, lane[1], bus_bottom, q3b.emitter.right, q3b.emitter.top)
+metal(2, q3a.collector.left - 5.0, q3a.collector.bottom, q3b.collector.right, Y3 + 4.93)
+
+b3_bar = db.DBox(q3a.bbox.left - 3.0, q3a.base.bottom, q3b.bbox.right + 3.0, q3a.base.top)
+metal(1, b3_bar.left, b3_bar.bottom, b3_bar.right, b3_bar.top)
+
+drop_a = db.DBox(q3a.bbox.left - 3.0, Y3 - 2.5, q3a.bbox.left - 0.4, Y3 + 0.2)
+drop_b = db.DBox(q3b.bbox.right + 0.4, Y3 - 2.5, q3b.bbox.right + 3.0, Y3 + 0.2)
+b3_width = 8.0
+metal(1, drop_a.left, drop_a.bottom, q3a.base.left + 0.3, q3a.base.top)
+metal(1, q3b.base.right - 0.3, drop_b.bottom, drop_b.right, q3b.base.top)
+for drop, plate_edge in ((drop_a, cb3a.right - 1.0), (drop_b, cb3b.left + 1.0)):
+    stack(drop.left, drop.bottom, drop.right, drop.top, 1, 6)
+    x1, x2 = sorted((plate_edge, drop.center().x))
+    shape(METAL[6], min(x1, drop.left), Y3 - 5.0, max(x2, drop.right), Y3 - 5.0 + b3_width)
+
+rs3b = Resistor("Rs3b", drop_b.right + 1.0, Y3 - 1.6)
+rbot = Resistor("Rbot", drop_b.right + 7.0, Y3 - 1.8)
+rtop = Resistor("Rtop", drop_b.right + 11.0, Y3 - 1.8)
+metal(1, drop_b.left, rbot.bottom.bottom, rtop.bottom.right, rs3b.bottom.top)
+
+# b3 dampers
+cs3b = capacitor("Cs3b", rs3b.x + rs3b.width + 0.6, HEIGHT - 19.2)
+s3b_pad = db.DBox(rs3b.top.left, rs3b.top.bottom, rs3b.top.right, rs3b.top.top + 1.6)
+stack(s3b_pad.left, s3b_pad.bottom, s3b_pad.right, s3b_pad.top, 1, 6)
+shape(METAL[6], s3b_pad.left, s3b_pad.bottom, top_plates["Cs3b"].left + 2.0, s3b_pad.top)
+rs3a = Resistor("Rs3a", drop_a.left - 9.1, b3_bar.bottom + 0.16)
+metal(1, rs3a.x, b3_bar.bottom, b3_bar.left, b3_bar.top)
+
+# ------------------------------------------------------------------------------
+# Output: Rout, Rf, output damper
+# ------------------------------------------------------------------------------
+
+rout = Resistor("Rout", XC - 10.0, Y3 + 5.0)
+pad = db.DBox(rout.bottom.left, rout.bottom.bottom - 1.0, rout.bottom.right, rout.bottom.top)
+metal(1, pad.left, pad.bottom, pad.right, pad.top)
+metal(2, pad.left, q3a.collector.bottom, pad.right, pad.top)
+cuts(1, pad.left, pad.bottom, pad.right, pad.top)
+out_pad = db.DBox(rout.top.left, rout.top.bottom, rout.top.right, rout.top.top + 1.5)
+stack(out_pad.left, out_pad.bottom, out_pad.right, out_pad.top, 1, 5)
+# The output current needs over 50 TopVia1, so Metal5 and TopMetal1 reach
+# down over Rout.
+stack(out_pad.left, out_pad.top - 5.5, out_pad.right, out_pad.top, 5, 6)
+label(6, "out", XC, out_pad.center().y)
+
+# Rf and Cf
+rf = Resistor("Rf", rout.x + rout.width + 1.0, Y3 + 5.9)
+metal(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
+metal(2, rf.bottom.left, q3b.collector.bottom, rf.bottom.right, rf.bottom.top)
+cuts(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
+in_pad = db.DBox(rf.top.left, rf.top.bottom, rf.top.right, rf.top.top + 1.0)
+stack(in_pad.left, in_pad.bottom, in_pad.right, in_pad.top, 1, 4)
+in_route = db.DBox(cfb.right + 1.0, Y3 + 9.7, rf.x + 9.4, Y3 + 10.9)
+metal(4, in_route.left, in_route.bottom, in_route.right, in_route.top)
+metal(4, in_pad.left, in_pad.bottom, in_pad.right, in_route.top)
+
+c3_drop = db.DBox(rf.x + 3.0, Y3 + 6.0, rf.x + 6.5, Y3 + 8.4)
+metal(2, c3_drop.left, q3b.collector.bottom, c3_drop.right, c3_drop.top)
+stack(c3_drop.left, c3_drop.bottom, c3_drop.right, c3_drop.top, 2, 6)
+cf = capacitor("Cf", c3_drop.right + 0.5, Y3 + 7.9)
+shape(METAL[6], c3_drop.left, c3_drop.bottom, top_plates["Cf"].right, top_plates["Cf"].top)
+metal(4, in_route.right - 1.0, in_route.bottom, cf.right, in_route.top)
+cuts(4, cf.left, in_route.bottom, cf.right, in_route.top)
+
+cso = capacitor("Cso", out_pad.right + 6.0, HEIGHT - 12.5)
+rso = Resistor("Rso", out_pad.right + 3.0, rout.top.bottom - 2.5)
+metal(2, out_pad.right - 1.0, rso.top.bottom, rso.top.right, out_pad.top)
+cuts(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
+metal(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
+so_pad = db.DBox(rso.bottom.left - 0.6, rso.bottom.bottom - 1.4, rso.bottom.right + 0.6, rso.bottom.top)
+stack(so_pad.left, so_pad.bottom, so_pad.right, so_pad.top, 1, 6)
+shape(METAL[6], so_pad.left, so_pad.bottom, cso.left + 2.0, so_pad.top)
+metal(5, cso.left, cso.bottom, cb3b.left + 1.0, cso.top)
+
+# ------------------------------------------------------------------------------
+# Input: in trunk, input damper, Cfb
+# ------------------------------------------------------------------------------
+
+in_lane = db.DBox(cfb.right + 1.0, cfb.top - 12.0, cfb.right + 3.0, in_route.top)
+metal(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.top)
+metal(5, cfb.right - 1.0, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
+cuts(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
+label(5, "in", MIM_MARGIN / 2, cfb.center().y)
+
+csi = capacitor("Csi", X0 + 1.0, HEIGHT - 11.8)
+rsi = Resistor("Rsi", csi.right + 1.5, in_route.top + 1.25)
+si_pad = db.DBox(rsi.top.left - 0.6, rsi.top.bottom, rsi.top.right + 0.6, rsi.top.top + 1.4)
+stack(si_pad.left, si_pad.bottom, si_pad.right, si_pad.top, 1, 6)
+shape(METAL[6], csi.right - 2.0, si_pad.bottom, si_pad.right, si_pad.top)
+stack(rsi.bottom.left, rsi.bottom.bottom - 1.0, rsi.bottom.right, rsi.bottom.top, 1, 4)
+metal(4, rsi.bottom.left, in_route.bottom, rsi.bottom.right, rsi.bottom.top)
+metal(5, cb3a.right - 1.0, csi.bottom, csi.left + 1.0, csi.top)
+
+cs3a = capacitor("Cs3a", rout.x - 21.0, HEIGHT - 19.2)
+s3a_pad = db.DBox(rs3a.top.left, rs3a.top.bottom, rs3a.top.right, rs3a.top.top + 1.7)
+stack(s3a_pad.left, s3a_pad.bottom, s3a_pad.right, s3a_pad.top, 1, 6)
+shape(METAL[6], s3a_pad.left, s3a_pad.bottom, top_plates["Cs3a"].left + 2.0, s3a_pad.top)
+metal(5, csi.right - 1.0, si_pad.top + 0.9, cs3a.left + 1.0, csi.top)
+
+# ------------------------------------------------------------------------------
+# Follower: Q1 pair, base stopper, collector feed and bypass
+# ------------------------------------------------------------------------------
+
+q1r = Hbt("Q1r", XC - 2.0, Y1)
+q1b = Hbt("Q1b", q1r.x - 23.75, Y1)
+q1a = Hbt("Q1a", q1b.x - PITCH_HBT, Y1)
+rs1hf = Resistor("Rs1hf", XC + 4.6, Y1 + 0.2)
+rc1 = Resistor("Rc1", XC + 10.6, Y1 - 0.6)
+rd1 = Resistor("Rd1", XC + 17.6, Y1 - 2.3, lying=True)
+
+C1_TOP = Y1 + 3.7
+for q in (q1a, q1b):
+    hbt_collector(q, C1_TOP)
+    hbt_emitter(q)
+metal(2, q1a.collector.left, q1a.collector.bottom, rd1.bottom.right, C1_TOP)
+for head in (rs1hf.top, rc1.top):
+    cuts(1, head.left, head.bottom, head.right, head.top + 0.3)
+    metal(1, head.left, head.bottom, head.right, head.top + 0.3)
+c1_pad = db.DBox(rd1.bottom.left - 1.0, rd1.bottom.bottom, rd1.bottom.right, rd1.bottom.top)
+metal(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
+metal(2, c1_pad.left, c1_pad.bottom, c1_pad.right, C1_TOP)
+cuts(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
+
+# c1 snubber over Q1b
+cs1hf = capacitor("Cs1hf", XC - 28.2, Y1 - 10.7)
+s1_pad = db.DBox(rs1hf.bottom.left, rs1hf.bottom.bottom - 1.6, rs1hf.bottom.right, rs1hf.bottom.top)
+stack(s1_pad.left, s1_pad.bottom, s1_pad.right, s1_pad.top, 1, 6)
+shape(METAL[6], top_plates["Cs1hf"].right - 2.0, s1_pad.bottom, s1_pad.right, s1_pad.top)
+
+# The TopMetal1 gnd bar is parted around the Cs1hf top plate.
+keep_out = (top_plates["Cs1hf"].left - 1.7, top_plates["Cs1hf"].right + 1.7)
+for x1, x2 in ((gnd_strap.left, keep_out[0]), (keep_out[1], gnd_strap.right)):
+    stack(x1, gnd_m5.bottom, x2, gnd_m5.top, 5, 6)
+label(6, "gnd", keep_out[1] + 1.0, (gnd_m5.bottom + gnd_m5.top) / 2)
+
+# e1 strap and riser
+metal(3, X0 + 1.0, q1a.emitter.bottom, q1b.emitter.right, q1a.emitter.top)
+metal(3, X0 + 1.0, q1a.emitter.bottom, X0 + 4.0, e1_bus.top)
+cuts(2, X0 + 1.0, e1_bus.bottom, X0 + 4.0, e1_bus.top)
+
+# b1 and base
+rs1 = Resistor("Rs1", X0 + 1.5, Y1 - 4.2)
+metal(1, rs1.x, rs1.top.bottom, rs1.x + rs1.width, Y1 - 2.7)
+metal(1, rs1.x, Y1 - 2.7, q1b.base.right, q1a.base.top)
+base_drop = db.DBox(X0 + 0.5, Y1 - 8.6, X0 + 3.5, Y1 - 5.7)
+stack(base_drop.left, base_drop.bottom, base_drop.right, base_drop.top, 1, 6)
+metal(1, rs1.x, base_drop.top, rs1.x + rs1.width, rs1.bottom.top)
+shape(METAL[6], cfb.right - 2.0, base_drop.bottom, base_drop.right, base_drop.top)
+rb = Resistor("Rb", X0 + 6.5, Y1 - 13.4)
+metal(1, base_drop.right - 0.5, rb.top.bottom, rb.top.right, rb.top.top)
+
+# R1 pull-down
+r1 = Resistor("R1", XC - 14.5, Y1 - 7.8)
+stack(r1.top.left, r1.top.bottom, r1.top.right, r1.top.top + 0.85, 1, 3)
+metal(3, r1.top.left, r1.top.bottom, r1.top.right, q1b.emitter.top)
+gnd_r1 = db.DBox(r1.bottom.left, r1.bottom.bottom - 1.2, r1.bottom.right, r1.bottom.top)
+stack(gnd_r1.left, gnd_r1.bottom, gnd_r1.right, gnd_r1.top, 1, 5)
+
+cc1 = capacitor("Cc1", X0 + 3.0, 0.8)
+metal(5, gnd_r1.left, cc1.top - 1.0, gnd_r1.right, gnd_r1.top)
+
+# cd1 strap to Cc1
+cd1_drop = db.DBox(rd1.top.left, rd1.top.bottom, rd1.top.left + 1.93, rd1.top.top)
+stack(cd1_drop.left, cd1_drop.bottom, cd1_drop.right, cd1_drop.top, 1, 6)
+cd1_plate = top_plates["Cc1"]
+shape(METAL[6], cd1_plate.right - 6.0, cd1_plate.top - 1.0, cd1_plate.right, cd1_drop.top)
+
+# Cc1 return
+metal(5, cs1hf.left, cc1.top - 1.0, cs1hf.right, cs1hf.bottom + 1.0)
+metal(5, XC + 30.0, cc1.top - 2.0, XC + 36.0, gnd_m5.bottom + 1.0)
+
+# ------------------------------------------------------------------------------
+# Replica: Q2r above Q2c, Q1r beside Q1, lines to the bias strip
+# ------------------------------------------------------------------------------
+
+q2r = Hbt("Q2r", XC, Y2 + 7.5)
+riser_top = Y2 + 11.0
+riser_e1r = (XC - 2.85, XC - 1.2)
+riser_c2r = (XC + 1.2, XC + 2.85)
+
+# e1r riser and lane
+metal(1, riser_e1r[0], q2r.base.bottom, q2r.base.left, q2r.base.top)
+metal(1, riser_e1r[0], q2r.base.bottom, riser_e1r[1], riser_top)
+stack(riser_e1r[0], riser_top - 1.8, riser_e1r[1], riser_top, 1, 4)
+metal(4, riser_e1r[0], q1r.emitter.bottom, riser_e1r[1], riser_top)
+stack(riser_e1r[0], q1r.emitter.bottom, riser_e1r[1], q1r.emitter.top, 2, 4)
+
+# c2r riser
+metal(1, q2r.collector.right, q2r.collector.bottom, riser_c2r[1], q2r.collector.top)
+metal(1, riser_c2r[0], q2r.collector.bottom, riser_c2r[1], riser_top)
+stack(riser_c2r[0], riser_top - 1.8, riser_c2r[1], riser_top, 1, 4)
+
+# e2r to Re2r
+re2r = Resistor("Re2r", X1 + 4.5, q2r.y - 122.7)
+metal(2, q2r.emitter.right, q2r.y - 0.5, re2r.top.right + 0.3, q2r.y + 0.5)
+metal(1, re2r.top.left, re2r.top.bottom, re2r.top.right, re2r.top.top + 0.3)
+cuts(1, re2r.top.left, re2r.top.bottom, re2r.top.right, re2r.top.top + 0.3)
+stack(re2r.bottom.left - 0.2, re2r.bottom.bottom - 0.9, re2r.bottom.right + 0.2, re2r.bottom.top, 1, 5)
+metal(5, re2r.bottom.left - 0.2, re2r.bottom.bottom - 0.9, XR + 1.0, re2r.bottom.top)
+
+# Band tracks under Q1, top to bottom: b1r (Metal3), e1r and c1r (Metal2),
+# c2r (Metal3), ref (Metal4). A track turns down to the right of every lower
+# track on the same metal, so that none crosses another.
+TRACK_B1R = (Y1 - 5.2, Y1 - 4.4)
+TRACK_E1R = (Y1 - 6.3, Y1 - 5.7)
+TRACK_C1R = (Y1 - 7.4, Y1 - 6.8)
+TRACK_C2R = (Y1 - 8.6, Y1 - 7.8)
+TRACK_REF = (Y1 - 14.4, Y1 - 13.6)
+
+# b1r at Q1r
+column = (q1r.x - 2.45, q1r.x - 1.45)
+metal(1, column[0], q1r.base.bottom, q1r.base.left, q1r.base.top)
+metal(1, column[0], TRACK_B1R[0], column[1], q1r.base.top)
+stack(column[0], TRACK_B1R[0], column[1], TRACK_B1R[1], 1, 3)
+
+# e1r at Q1r
+metal(2, riser_e1r[0], TRACK_E1R[0], riser_e1r[1], q1r.emitter.top)
+
+# c1r at Q1r
+column = (q1r.x + 1.6, q1r.x + 2.4)
+metal(1, q1r.collector.right, q1r.collector.bottom, column[1], q1r.collector.top)
+metal(1, column[0], TRACK_C1R[0], column[1], q1r.collector.top)
+cuts(1, column[0], TRACK_C1R[0], column[1], TRACK_C1R[1])
+
+# c2r lane into the band
+metal(4, riser_c2r[0], TRACK_C2R[0], riser_c2r[1], riser_top)
+cuts(3, riser_c2r[0], TRACK_C2R[0], riser_c2r[1], TRACK_C2R[1])
+
+# ------------------------------------------------------------------------------
+# Bias strip: power switch and replica resistors beside Cc1
+# ------------------------------------------------------------------------------
+
+BX = X0 + 89.0
+VCC_LANE  = (X1 - 6.5, X1 - 3.5)
+FOOT_LANE = (X1 - 2.5, X1 - 0.5)
+LINE_C2R  = (BX + 12.7, BX + 13.7)
+LINE_C1R  = (BX + 17.5, BX + 18.5)
+LINE_REF  = (BX + 19.5, BX + 20.5)
+LINE_E1R  = (BX + 22.0, BX + 23.0)
+
+rshift = Resistor("Rshift", BX + 13.0, 40.0)
+rc1r = Resistor("Rc1r", BX + 17.75, 42.0)
+r1r = Resistor("R1r", BX + 22.25, 38.0)
+
+metal(3, riser_c2r[0], TRACK_C2R[0], LINE_C2R[1], TRACK_C2R[1])
+metal(3, LINE_C2R[0], rshift.top.bottom, LINE_C2R[1], TRACK_C2R[1])
+stack(rshift.top.left, rshift.top.bottom, rshift.top.right, rshift.top.top + 0.6, 1, 3)
+metal(2, q1r.x + 1.6, TRACK_C1R[0], LINE_C1R[1], TRACK_C1R[1])
+metal(2, LINE_C1R[0], rc1r.top.bottom, LINE_C1R[1], TRACK_C1R[1])
+stack(rc1r.top.left, rc1r.top.bottom, rc1r.top.right, rc1r.top.top + 0.6, 1, 2)
+metal(2, riser_e1r[0], TRACK_E1R[0], LINE_E1R[1], TRACK_E1R[1])
+metal(2, LINE_E1R[0], r1r.top.bottom, LINE_E1R[1], TRACK_E1R[1])
+stack(r1r.top.left, r1r.top.bottom, r1r.top.right, r1r.top.top + 0.6, 1, 2)
+stack(r1r.bottom.left, r1r.bottom.bottom - 0.9, r1r.bottom.right, r1r.bottom.top, 1, 5)
+
+# ref net
+stack(rb.bottom.left, rb.bottom.bottom - 0.9, rb.bottom.right, rb.bottom.top, 1, 4)
+metal(4, rb.bottom.left, TRACK_REF[0], LINE_REF[1], TRACK_REF[1])
+stack(LINE_REF[0], TRACK_REF[0], LINE_REF[1], TRACK_REF[1], 2, 4)
+metal(2, LINE_REF[0], 0.4, LINE_REF[1], TRACK_REF[1])
+stack(rshift.bottom.left, rshift.bottom.bottom - 0.9, rshift.bottom.right, rshift.bottom.top, 1, 2)
+metal(2, rshift.bottom.left, rshift.bottom.bottom - 0.9, LINE_REF[1], rshift.bottom.top)
+
+rb1r = Resistor("Rb1r", X1 + 1.0, 1.6)
+stack(rb1r.bottom.left, rb1r.bottom.bottom - 0.9, rb1r.bottom.right, rb1r.bottom.top, 1, 2)
+ref_line = db.DBox(LINE_REF[0], 0.4, X1 + 3.8, 1.4)
+metal(2, ref_line.left, ref_line.bottom, ref_line.right, ref_line.top)
+ref_drop = db.DBox(X1 + 1.8, 8.0, X1 + 3.9, 11.0)
+stack(ref_drop.left, ref_drop.bottom, ref_drop.right, ref_drop.top, 2, 6)
+metal(2, ref_drop.left, ref_line.bottom, ref_drop.left + 1.0, ref_drop.top)
+shape(METAL[6], ref_drop.left, ref_drop.bottom, cref.left + 2.0, ref_drop.top)
+label(2, "iref", LINE_REF[0] + 0.5, 0.9)
+
+# b1r up to Rb1r
+B1R_LANE = (X1 + 2.0, X1 + 3.2)
+metal(3, q1r.x - 2.45, TRACK_B1R[0], B1R_LANE[1], TRACK_B1R[1])
+stack(B1R_LANE[0], TRACK_B1R[0], B1R_LANE[1], TRACK_B1R[1], 3, 4)
+stack(rb1r.top.left, rb1r.top.bottom, rb1r.top.right, rb1r.top.top + 0.6, 1, 4)
+metal(4, rb1r.top.left, rb1r.top.bottom, B1R_LANE[1], rb1r.top.top + 0.6)
+metal(4, B1R_LANE[0], TRACK_B1R[0], B1R_LANE[1], rb1r.top.top + 0.6)
+
+# Power switch
+THICK_BOX = db.DBox(BX + 0.4, 5.2, BX + 18.0, 19.4)
+shape(THICKOX, THICK_BOX.left, THICK_BOX.bottom, THICK_BOX.right, THICK_BOX.top)
+mfoot = Mos("Mfoot", BX + 1.0, 8.0)
+minvn = Mos("Minvn", BX + 12.0, 8.0)
+mshunt = Mos("Mshunt", BX + 15.5, 8.0)
+minvp = Mos("Minvp", BX + 12.0, 21.0)
+ntap = Part("ntap", BX + 15.0, 21.5, "ntap1", {"w": "1u", "l": "1u"})
+shape(NWELL, BX + 11.38, 20.38, BX + 16.5, 23.62)
+
+# Sources and substrate taps
+sources = mfoot.strips[0::2] + [minvn.strips[0], mshunt.strips[0]]
+for strip in sources:
+    metal(1, strip.left, 7.3, strip.right, strip.bottom)
+gnd_bar = db.DBox(sources[0].left, 6.2, sources[-1].right, 7.3)
+stack(gnd_bar.left, gnd_bar.bottom, gnd_bar.right, gnd_bar.top, 1, 5)
+for x in (BX + 1.5, BX + 5.5, BX + 9.5, BX + 14.5):
+    Part("ptap", x, 3.6, "ptap1", {})
+    metal(1, x + 0.14, 3.69, x + 0.64, gnd_bar.bottom)
+# The Metal5 sheet is split in two to stay under the 30 um width that needs
+# slits (Slt.c).
+metal(5, cc1.right - 1.0, 3.0, BX + 17.0, cc1.top - 1.2)
+metal(5, BX + 17.0, 3.0, BX + 21.0, 8.0)
+metal(5, BX + 21.0, 3.0, X1 + 0.8, cc1.top - 1.2)
+metal(5, X1 + 0.8, 12.0, XR + 1.0, cref.top - 1.0)
+
+# foot comb
+drains = mfoot.strips[1::2]
+for strip in drains:
+    metal(1, strip.left, strip.top, strip.right, 18.7)
+foot_bar = db.DBox(drains[0].left, 18.7, drains[-1].right, 19.6)
+stack(foot_bar.left, foot_bar.bottom, foot_bar.right, foot_bar.top, 1, 3)
+metal(3, foot_bar.left, foot_bar.bottom, FOOT_LANE[1], foot_bar.top)
+stack(FOOT_LANE[0], foot_bar.bottom, FOOT_LANE[1], foot_bar.top, 3, 4)
+metal(4, FOOT_LANE[0], foot_bar.bottom, FOOT_LANE[1], rbot.top.top + 0.9)
+# The foot runs to its lane on Metal3, under the Metal4 vcc lane, so the two
+# divider resistors may have either length.
+stack(rbot.top.left, rbot.top.bottom, rbot.top.right, rbot.top.top + 0.9, 1, 3)
+metal(3, rbot.top.left, rbot.top.bottom, FOOT_LANE[1], rbot.top.top + 0.9)
+stack(FOOT_LANE[0], rbot.top.bottom, FOOT_LANE[1], rbot.top.top + 0.9, 3, 4)
+
+# en gates
+shape(POLY, mfoot.gates[0].left, mfoot.gates[0].top, BX + 10.525, mfoot.gates[0].top + 0.4)
+en_foot = gate_contact(BX + 10.3, mfoot.gates[0].top)
+en_inv = gate_contact(minvn.gates[0].center().x, minvn.gates[0].top)
+en_p = gate_contact(minvp.gates[0].center().x, minvp.gates[0].bottom - 0.6)
+en_line = (BX + 10.05, BX + 10.55)
+metal(2, en_line[0], en_inv.bottom, en_line[1], en_p.top)
+for contact in (en_foot, en_inv, en_p):
+    cuts(1, contact.left, contact.bottom, contact.right, contact.top)
+    metal(2, en_line[0], contact.bottom, contact.right, contact.top)
+label(2, "en", (en_line[0] + en_line[1]) / 2, 14.0)
+
+# disable net
+for device in (minvn, minvp):
+    strip = device.strips[1]
+    metal(1, strip.right, strip.bottom, strip.right + 0.7, strip.top)
+    cuts(1, strip.right + 0.25, strip.bottom, strip.right + 0.7, strip.top)
+dis_line = (minvn.strips[1].right + 0.25, minvn.strips[1].right + 0.7)
+metal(2, dis_line[0], minvn.strips[1].bottom, dis_line[1], minvp.strips[1].top)
+shunt_gate = gate_contact(mshunt.gates[0].center().x, mshunt.gates[0].top)
+cuts(1, shunt_gate.left, shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
+metal(2, dis_line[0], shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
+
+# Mshunt drain
+strip = mshunt.strips[1]
+metal(1, strip.right, strip.bottom, strip.right + 0.64, strip.top)
+cuts(1, strip.right + 0.24, strip.bottom + 2.0, strip.right + 0.64, strip.bottom + 3.0)
+metal(2, strip.right + 0.24, strip.bottom + 2.0, LINE_REF[1], strip.bottom + 3.0)
+
+# vcc lane and branches
+source = minvp.strips[0]
+tap_metal = ntap.boxes(METAL[1])[0]
+metal(1, source.left, source.top, source.right, source.top + 0.3)
+vcc_bar = db.DBox(source.left, source.top + 0.3, tap_metal.right, source.top + 0.9)
+metal(1, vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top)
+metal(1, tap_metal.left, tap_metal.top, tap_metal.right, vcc_bar.bottom)
+stack(tap_metal.left, vcc_bar.bottom, tap_metal.right, vcc_bar.top, 1, 4)
+metal(4, tap_metal.left, vcc_bar.bottom, VCC_LANE[1], vcc_bar.top)
+vcc_port = db.DBox(VCC_LANE[0], 2.0, VCC_LANE[1], 5.0)
+stack(vcc_port.left, vcc_port.bottom, vcc_port.right, vcc_port.top, 2, 4)
+label(2, "vcc", vcc_port.center().x, vcc_port.center().y)
+vcc_top = rtop.top.top + 0.9
+metal(4, VCC_LANE[0], vcc_port.bottom, VCC_LANE[1], vcc_top)
+stack(rtop.top.left, rtop.top.bottom, rtop.top.right, vcc_top, 1, 4)
+metal(4, rtop.top.left, rtop.top.bottom, VCC_LANE[1], vcc_top)
+metal(1, rc1.bottom.left, TRACK_B1R[1] + 0.4, rc1.bottom.right, rc1.bottom.top)
+vcc_rc1 = db.DBox(rc1.bottom.left, TRACK_B1R[1] + 0.4, rc1.bottom.right, TRACK_B1R[1] + 1.6)
+stack(vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top, 1, 4)
+metal(4, vcc_rc1.left, vcc_rc1.top - 4.2, VCC_LANE[1], vcc_rc1.top)
+stack(rc1r.bottom.left, rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top, 1, 4)
+metal(4, rc1r.bottom.left, rc1r.bottom.bottom - 0.9, VCC_LANE[1], rc1r.bottom.top)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
