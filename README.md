@@ -5,10 +5,14 @@ radio, placed between the mixer and the driver. It is a shunt-feedback
 Darlington amplifier with a common-base cascode on the output device, which
 removes the Miller multiplication of the output device's collector-base
 capacitance and takes the output swing on a device whose base is held stiff.
-A scaled replica of the Darlington, whose follower base is tied to its own
-output collector so that it is its own beta helper, turns a 100 uA reference
-into the bias. An sg13_hv switch removes every bias current when the enable
-is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and draws 25 mA.
+The gain stage runs 50 emitters at 400 uA, near the top of the HBT's fT, and
+its degeneration is half rsil and half rppd so that the gain moves little
+with temperature. A scaled replica of the Darlington, whose follower base is
+tied to its own output collector so that it is its own beta helper, turns a
+100 uA reference into the bias. Its all-rsil ballast makes the output-stage
+current rise with temperature. An sg13_hv switch removes every bias current
+when the enable is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and
+draws 24 mA.
 
 ```
             +---------------- Rf || Cf ------------------------+
@@ -24,40 +28,68 @@ is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and draws 25 mA.
 ## 1. Results
 
 The table gives every row of the specification as judged by
-`signoff run signoff/gain_block.toml` (signoff 1.6c, 2026-12-23). Every
-figure comes from the schematic netlists with estimated wire loads. No layout
-exists yet, so nothing here is from an extracted layout, and no model has been
-built. Worst is the worst of the tt, ss_cold and ff_hot corners.
+`signoff run signoff/gain_block.toml` (signoff 1.6c, 2026-12-23). The whole
+amplifier is drawn as one cell, so every figure comes from its extracted
+netlist (capacitance only), with the kit's device models, at the five
+corners of the specification. No model has been built yet. Typical is the
+tt corner, and worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot,
+2.375 V) and skew_hot (slow HBTs against fast passives, hot, 2.375 V).
 
 | Row | Limit | Typical | Worst | Worst at | Source | Status |
 |-----|-------|---------|-------|----------|--------|--------|
-| s21, S21 at 2 GHz | 11.0 to 14.0 dB | 12.25 dB | 11.49 dB | ff_hot | schematic | met |
-| bandwidth, upper -3 dB frequency | at least 10 GHz | 14.57 GHz | 13.16 GHz | ss_cold | schematic | met |
-| s11, 0.1 to 6 GHz | at most -10 dB | -19.33 dB | -19.33 dB | tt | schematic | met |
-| s22, 0.1 to 6 GHz | at most -10 dB | -12.48 dB | -12.48 dB | tt | schematic | met |
-| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.166 | 1.158 | ff_hot | schematic | met |
-| noise_figure at 2 GHz | at most 5.5 dB | 4.21 dB | 4.76 dB | ff_hot | schematic | met |
-| oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.94 dBm | +23.43 dBm | ff_hot | schematic | met |
-| p1db, output (stretch) | at least +5 dBm | +10.60 dBm | +10.60 dBm | tt | schematic | met |
-| vce_follower, Q1 peak at P1dB (reported) | at most 1.4 V | 1.40 V | 1.71 V | ff_hot | schematic | missed at ff_hot |
-| vce_gain, Q2 peak at P1dB (reported) | at most 1.4 V | 1.20 V | 1.36 V | ff_hot | schematic | met |
-| vce_cascode, Q3 peak at P1dB (reported) | at most 3.8 V | 2.37 V | 2.55 V | ss_cold | schematic | met |
-| vce_replica_follower, Q1r peak (reported) | at most 1.4 V | 1.02 V | 1.24 V | ff_hot | schematic | met |
-| vce_replica_output, Q2r peak (reported) | at most 1.4 V | 1.13 V | 1.22 V | ss_cold | schematic | met |
-| dc_power, enabled | at most 95 mW | 63.3 mW | | tt only | schematic | met |
-| reference_headroom, slow and cold | at most 2.125 V | | 1.915 V | ss_cold only | schematic | met |
-| bias_spread, sigma/mean of 30 mismatch samples (reported) | none | 3.3 % | | tt | schematic | measured |
-| function_typical, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.25 dB | | tt only | schematic | met |
-| function, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.25 dB | 11.48 dB | ff_hot | schematic | met |
-| power_down, vcc current with the enable low | at most 10 uA | 0.023 uA | 0.037 uA | ss_cold | schematic | met |
-| startup, enable to 2 % of the output current | at most 10 us | 1.53 us | 1.76 us | ss_cold | schematic | met |
+| s21, S21 at 2 GHz | 11.0 to 14.0 dB | 12.58 dB | 11.63 dB | skew_hot | extracted | met |
+| bandwidth, upper -3 dB frequency | at least 10 GHz | 13.64 GHz | 11.35 GHz | ss_hot | extracted | met |
+| s11, 0.1 to 6 GHz | at most -10 dB | -18.33 dB | -14.96 dB | ss_hot | extracted | met |
+| s22, 0.1 to 6 GHz | at most -10 dB | -16.63 dB | -11.34 dB | ss_hot | extracted | met |
+| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.165 | 1.127 | skew_hot | extracted | met |
+| noise_figure at 2 GHz | at most 5.5 dB | 3.71 dB | 4.69 dB | skew_hot | extracted | met |
+| oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.67 dBm | +21.17 dBm | skew_hot | extracted | met |
+| p1db, output (stretch) | at least +5 dBm | +10.66 dBm | +9.41 dBm | skew_hot | extracted | met |
+| vce_follower, Q1 peak at P1dB (reported) | at most 1.4 V | 1.27 V | 1.48 V | ff_hot | extracted | missed at ff_hot |
+| vce_gain, Q2 peak at P1dB (reported) | at most 1.4 V | 1.19 V | 1.36 V | ff_hot | extracted | met |
+| vce_cascode, Q3 peak at P1dB (reported) | at most 3.8 V | 2.37 V | 2.45 V | ss_cold | extracted | met |
+| vce_replica_follower, Q1r peak (reported) | at most 1.4 V | 0.90 V | 1.13 V | ff_hot | extracted | met |
+| vce_replica_output, Q2r peak (reported) | at most 1.4 V | 1.13 V | 1.22 V | ss_cold | extracted | met |
+| dc_power, enabled | at most 95 mW | 60.7 mW | | tt only | extracted | met |
+| reference_headroom, slow and cold | at most 2.125 V | | 1.902 V | ss_cold only | extracted | met |
+| bias_spread, sigma/mean of 30 mismatch samples (reported) | none | 4.1 % | | tt | extracted | measured |
+| function_typical, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.57 dB | | tt only | extracted | met |
+| function, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.57 dB | 11.63 dB | skew_hot | extracted | met |
+| power_down, vcc current with the enable low | at most 10 uA | 0.008 uA | 0.022 uA | ss_hot | extracted | met |
+| startup, enable to 2 % of the output current | at most 10 us | 1.46 us | 1.81 us | ss_hot | extracted | met |
 | model_oip3, model against transistors | at most 2.0 dB | | | | model | not built |
 
-The run ends SIGNOFF OPEN. Every item that fails or is not built yet stands
-in `signoff/pending` with its reason: the model and its row, the 32-tone
-model bench, the layout with its DRC, LVS and extracted configuration, the
-datasheet, the model and layout faults, the range crossings, and the
-vce_follower row missed at the fast hot corner.
+The project adds rows of its own to the same run. They are judged like the
+specification's, and the reported ones gate nothing.
+
+| Row | Limit | Typical | Worst | Worst at | Status |
+|-----|-------|---------|-------|----------|--------|
+| s21_mismatch, S21 in each of 30 mismatch samples | 11.0 to 14.0 dB | | 12.47 to 12.75 dB | tt | met |
+| stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.158 | tt | met |
+| stability_inductance, mu with the drawn paths' inductance | at least 1.05 | 1.142 | 1.103 | skew_hot | met |
+| bias_overshoot, 10 % reference step | at most 10 % | 0.0002 % | 0.0002 % | tt | met |
+| bias_settling, 10 % reference step | at most 3 us | 0.99 us | 1.32 us | ss_hot | met |
+| startup_final, settled current against an amplifier enabled throughout | at most 1 % | 0 % | 0 % | every corner | met |
+| vce_off_gain, Q2 with the enable low (reported) | at most 3.8 V | 2.08 V | 2.34 V | ff_hot | met |
+| vce_off_cascode, Q3 with the enable low (reported) | at most 1.4 V | 0.42 V | 0.57 V | ss_cold | met |
+
+The drawn amplifier has a configuration of its own,
+`signoff/gain_block_layout.toml`, which ends SIGNOFF PASS: zero DRC errors,
+an LVS match of 51 devices and 6 ports, 865.5 fF of extracted wiring, and
+S21 from 11.63 dB (skew_hot) to 13.22 dB (ss_cold). The drawn area is
+53,476 um2 (338.5 um by 158.0 um) and does not bind. The picture below is
+made by `make layout-png` from the GDS that `make layout` draws.
+
+![Layout of the gain block](doc/layout.png)
+
+The main run ends SIGNOFF OPEN. Every item that fails or is not built yet
+stands in `signoff/pending` with its reason: the model and its row, the
+32-tone model bench, the model fault, the datasheet, and the vce_follower
+row, which is reported only and missed at the fast hot corner. The range
+crossings are in `doc/crossings.rst`, made by `make crossings` on the
+extracted netlist. The design review and its findings are in
+`doc/design_review.rst`, and each design failure met is in
+`doc/design_notes.rst`.
 
 ## 2. Blocks
 
@@ -66,12 +98,19 @@ the kit's devices only.
 
 | Block | File | Function |
 |-------|------|----------|
-| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (10 emitters), Q2 gain stage (200 emitters with rsil ballast), Q1 collector bypass |
-| Cascode | `circuit/cascode.spice` | Q3 (40 emitters), rppd divider at 0.75 vcc, 20 pF base bypass |
-| Feedback | `circuit/feedback.spice` | Rf with 20 fF in parallel, 14 pF Cfb, 10 ohm Rout, RC dampers at both ports |
-| Bias mirror | `circuit/bias_mirror.spice` | replica Q1r and Q2r, level shift, Rb and its scaled copy, loop compensation |
+| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (20 emitters), Q2 gain stage (50 emitters, rsil ballasts and a shared rppd), Q1 collector bypass and snubber |
+| Cascode | `circuit/cascode.spice` | Q3 (20 emitters), rppd divider at 0.75 vcc, two 10 pF base bypass plates and a snubber at each Q3 base |
+| Feedback | `circuit/feedback.spice` | Rf with 5 fF in parallel, 16.5 pF Cfb, 6.4 ohm Rout, RC dampers at both ports |
+| Bias mirror | `circuit/bias_mirror.spice` | replica Q1r and Q2r, all-rsil replica ballast, level shift, Rb and its scaled copy, loop compensation |
 | Power switch | `circuit/power_switch.spice` | sg13_hv inverter, reference shunt and divider foot switch |
-| Top | `circuit/gain_block.spice` | the five blocks and the estimated wire loads, Cfb bottom plate included |
+| Top | `circuit/gain_block.spice` | the five blocks |
+
+The layout is drawn by `layout/gain_block.py`, one KLayout Python script on
+the kit's PCells. It places the replica beside the devices that it copies,
+every HBT in one orientation, Q2 as one row with its ballasts and Re2 right
+under it and its feed taken from the centre, each Cb3 plate and snubber
+beside its Q3, and the Cfb bottom plate on the pad side. Capacitors above
+the kit's largest MIM device are drawn as two plates in parallel.
 
 The top cell `gain_block` has the ports below.
 
@@ -87,28 +126,34 @@ The top cell `gain_block` has the ports below.
 ## 3. Use
 
 The project needs `signoff`, the project's sign-off command, together with
-ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3 with numpy and
-pytest (pinned in `requirements.txt`). The last line of a `signoff run` is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3 with numpy,
+pytest and klayout (pinned in `requirements.txt`). The layout script runs in
+`$PYTHON_EXE`, or in `python3` where that is unset. The last line of a `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
 Two commands do the whole set-up and work on a fresh machine:
 
 | Command | What it does |
 |---------|--------------|
-| `make sim` | installs the Python packages, simulates the amplifier at the typical corner (S-parameters, noise, transient gain, bias) and prints its main figures |
-| `make test` | installs the Python packages, runs the pytest checks of the measurements, then `signoff run` whole on every configuration in `signoff/` |
+| `make sim` | installs the Python packages, draws the layout, simulates the extracted amplifier at the typical corner (S-parameters, noise, transient gain, bias) and prints its main figures |
+| `make test` | installs the Python packages, runs the pytest checks, draws the layout, then `signoff run` whole on every configuration in `signoff/` |
 
 `make sim CORNER=ss_cold` runs the same benches at another corner. CI runs
-`.ci/run`, which installs what it uses and calls `make test`.
+`.ci/run`, which installs what it uses and calls `make test`. `make layout`
+writes `build/layout/gain_block.gds` and runs as part of both commands.
+Two targets are kept out of CI: `make layout-png` makes `doc/layout.png`
+from the GDS, and `make crossings` runs the shortest benches at the range
+crossings and writes `doc/crossings.rst`.
 
 ## 4. Files
 
 | Folder | Contents |
 |--------|----------|
 | `circuit/` | one subcircuit a file |
-| `bench/` | ngspice testbenches and the bench-model include |
+| `layout/` | layout script and its picture script |
+| `bench/` | ngspice testbenches, the bench-model include and the inductance command bench |
 | `measure/` | S-parameter, two-tone, compression and single-tone measurements |
-| `signoff/` | configuration, copy of the locked limits, pending list |
-| `doc/` | design review and design notes |
-| `tests/` | pytest checks of the measurements, `faults/` with the planted faults |
+| `signoff/` | configurations, copies of the locked limits, pending list |
+| `doc/` | design review, design notes, crossings table and layout picture |
+| `tests/` | pytest checks, `cases/` with the project's test inputs, `faults/` with the planted faults, the crossings configuration and its table generator |
