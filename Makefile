@@ -49,7 +49,7 @@ signoff: layout
 # ------------------------------------------------------------------------------
 # signoff sim exits 1 when a row is missed or not measured, and the table shows
 # both, so only other exit codes stop the run.
-crossings: deps
+crossings: deps layout
 	@cases="$$($(PYTHON) tests/crossings_table.py --config $(CROSSINGS) --cases)" || exit 1; \
 	rm -rf build/crossings; \
 	for case in $$cases; do \
