@@ -36,8 +36,8 @@ XRshift ref c2r gnd         rppd    w=0.5e-6    l=10.63e-6
 
 * 4 kohm, with the 16.5 pF Cfb sets the 2.4 MHz low corner
 XRb     ref base gnd        rppd    w=0.5e-6    l=7.5e-6
-* 10 pF, loop crossover near 6 MHz with over 110 deg of phase margin. Without
-* it the loop gain stays near 6 dB up to 300 MHz and crosses at 0.8 GHz.
+* 10 pF, loop crossover 3 MHz to 6 MHz with over 100 deg of phase margin.
+* Without it the loop crosses near 90 MHz, inside the amplifier's band.
 XCref   ref gnd             cap_cmim w=81.6e-6  l=81.6e-6
 
 .ends bias_mirror
