@@ -192,6 +192,14 @@ series voltage source, crosses over between 3.2 MHz (ss_hot) and 10 MHz
 (slow HBTs against fast passives at -40 C) with 114 degrees to 126 degrees
 of phase margin at the five corners and two crossings.
 
+The loop-break bench on the extracted amplifier later showed that a voltage
+injection alone reads the crossover up to 22 % high at the hot corners,
+because the Q1r base impedance is only 10 to 50 times that of the Rb1r side,
+so it injects voltage and current in turn. Its figures are 2.75 MHz to
+6.26 MHz and 109 to 122 degrees at the five corners. The note of entry 5 is
+also corrected there: without Cref the loop crosses near 90 MHz, not at
+0.8 GHz, and keeps over 100 degrees of margin.
+
 14. Follower Vce at compression, fast and hot, after the change
 ----------------------------------------------------------------
 

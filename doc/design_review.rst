@@ -200,16 +200,18 @@ described in design notes, entries 9 to 12.
      - The replica bias loop crosses over near 6 MHz, below the mu row, and
        its stability is not shown at every corner.
      - medium
-     - Rows on a 10 % reference step (overshoot and settling of the
-       output-stage current) and on the start-up's final current against
-       an amplifier enabled throughout. A loop-break run of the schematic
-       (a series source at the Q1r base) gave 114 to 126 degrees of phase
-       margin at the five corners and two crossings (design notes,
-       entry 13). Note that the step bench saw no overshoot on an earlier
-       cut of the circuit with Cref removed either, so the step rows show a
-       settled loop but would not catch a small loss of margin.
-     - bias_overshoot: 0.0002 % worst; bias_settling: 1.32 us at ss_hot;
-       startup_final: 0 % at every corner
+     - A loop-break bench on the extracted amplifier (voltage and current
+       injection at the Q1r base) with rows on the phase margin and on the
+       crossover, which must stay below the 10 MHz start of the mu row, and
+       rows on a 10 % reference step and on the start-up's final current
+       against an amplifier enabled throughout. Without Cref the loop
+       crosses near 90 MHz and keeps over 100 degrees of margin, so only the
+       crossover row sees a lost Cref. The step rows saw no overshoot
+       without Cref either, so they show a settled loop but would not catch
+       a loss of margin.
+     - bias_loop_margin: 116.1 degrees, 109.1 at ss_cold; bias_loop_crossover:
+       5.36 MHz, 6.26 MHz at ss_cold; bias_overshoot: 0.0002 % worst;
+       bias_settling: 1.32 us at ss_hot; startup_final: 0 % at every corner
 
 4. Review of the change
 -----------------------

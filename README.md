@@ -67,6 +67,8 @@ specification's, and the reported ones gate nothing.
 | s21_mismatch, S21 in each of 30 mismatch samples | 11.0 to 14.0 dB | | 12.47 to 12.75 dB | tt | met |
 | stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.158 | tt | met |
 | stability_inductance, mu with the drawn paths' inductance | at least 1.05 | 1.142 | 1.103 | skew_hot | met |
+| bias_loop_margin, replica loop phase margin from a loop-break | at least 45 deg | 116.1 deg | 109.1 deg | ss_cold | met |
+| bias_loop_crossover, replica loop unity-gain frequency | at most 10 MHz | 5.36 MHz | 6.26 MHz | ss_cold | met |
 | bias_overshoot, 10 % reference step | at most 10 % | 0.0002 % | 0.0002 % | tt | met |
 | bias_settling, 10 % reference step | at most 3 us | 0.99 us | 1.32 us | ss_hot | met |
 | startup_final, settled current against an amplifier enabled throughout | at most 1 % | 0 % | 0 % | every corner | met |
@@ -152,8 +154,8 @@ crossings and writes `doc/crossings.rst`.
 |--------|----------|
 | `circuit/` | one subcircuit a file |
 | `layout/` | layout script and its picture script |
-| `bench/` | ngspice testbenches, the bench-model include and the inductance command bench |
-| `measure/` | S-parameter, two-tone, compression and single-tone measurements |
+| `bench/` | ngspice testbenches, the bench-model include, and the inductance and loop-gain command benches |
+| `measure/` | S-parameter, two-tone, compression, single-tone and loop-gain measurements, and the extracted-netlist reader of the command benches |
 | `signoff/` | configurations, copies of the locked limits, pending list |
 | `doc/` | design review, design notes, crossings table and layout picture |
 | `tests/` | pytest checks, `cases/` with the project's test inputs, `faults/` with the planted faults, the crossings configuration and its table generator |
