@@ -237,3 +237,24 @@ The review also found the 2 um rsil ballasts at 2.29 mA/um with wcs
 resistors and fast HBTs at 85 C, where Q2 draws 22.9 mA, against about
 2 mA/um for rsil. They are 3 um wide and 5.2 um long now, still 15 ohm,
 at 1.5 mA/um.
+
+17. Q2 emitter nets unnamed after extraction
+--------------------------------------------
+
+The first run on the extracted netlist lost the function, function_typical
+and power_down rows at every corner, with no value, because the p1db and
+function benches probed the Q2a emitter net (e2a). The five Q2 devices and
+their ballasts are alike, so the extraction cannot tell which drawn emitter
+net is e2a and names them after the layout. Both benches now take the Vce
+of Q2 to the shared node e2, which adds the 60 mV ballast drop and so reads
+high, on the safe side for a breakdown figure.
+
+18. Divider routes crossed with the divider lengths exchanged
+-------------------------------------------------------------
+
+With Rtop and Rbot exchanged in the layout script, as the planted circuit
+fault does, LVS found foot shorted to vcc. The foot and vcc routes both ran
+on Metal4 from the resistor ends, and the longer resistor's route crossed
+the other's lane. The foot now runs to its lane on Metal3, so the layout is
+well formed with either length, and the fault reaches the extracted rows as
+a wrong Q3 base voltage (S21 -12.75 dB at ss_cold) rather than as a short.
