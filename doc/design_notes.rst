@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met during the design, with its cause and the fix
-that went into the circuit or benches. Every figure is from the schematic.
+that went into the circuit or benches. Every figure is from the schematic,
+except where an entry names the extracted layout.
 Entries 1 to 3 come from exploratory S-parameter runs at the typical corner
 with an ideal bias stand-in in place of the bias mirror, and entries 4 to 6
 from block runs of the bias mirror and power switch at the three corners.
@@ -257,4 +258,5 @@ fault does, LVS found foot shorted to vcc. The foot and vcc routes both ran
 on Metal4 from the resistor ends, and the longer resistor's route crossed
 the other's lane. The foot now runs to its lane on Metal3, so the layout is
 well formed with either length, and the fault reaches the extracted rows as
-a wrong Q3 base voltage (S21 -12.75 dB at ss_cold) rather than as a short.
+a wrong Q3 base voltage (S21 -12.75 dB at ss_cold, extracted, in the
+faults check of the signoff run) rather than as a short.
