@@ -6,8 +6,8 @@ only the specification, the locked limits and the plan. Each finding below
 was a concrete failing case worked by hand on the kit's models. The plan
 carried every fix before design started. The first circuit was then read as
 built and run at the range crossings (section 3), and the change that
-mended it was reviewed before it was built, by a reviewer who had only the
-specification and the changed design (section 4). The last column names the
+mended it was reviewed before it was committed, by a reviewer who had only
+the specification and the changed design (section 4). The last column names the
 bench or configuration that now covers each case, with its figure from the
 ``signoff run signoff/gain_block.toml`` run of 2026-12-23 on the extracted
 layout, at the typical corner unless a corner is named, or from the
@@ -217,8 +217,9 @@ described in design notes, entries 9 to 12.
 -----------------------
 
 The change to the bias, degeneration and compensation was reviewed before
-it was built, by a reviewer who had only the specification and the changed
-design with its netlists. The reviewer ran the schematic with estimated wire
+it was committed, by a reviewer who had only the specification and the
+changed design with its netlists. The layout was drawn at the same time on
+the provisional sizes, and took up the fixes below before it was signed off. The reviewer ran the schematic with estimated wire
 loads at all 32 combinations of the ranges and sections, and reported the
 faults below. Areas where it found none: the reference-node headroom (at
 most 1.902 V, 1.96 V during start-up), the replica loop's step and start-up,
