@@ -216,17 +216,17 @@ described in design notes, entries 9 to 12.
 4. Review of the change
 -----------------------
 
-The change to the bias, degeneration and compensation was reviewed before
-it was committed, by a reviewer who had only the specification and the
-changed design with its netlists. The layout was drawn at the same time on
-the provisional sizes, and took up the fixes below before it was signed off. The reviewer ran the schematic with estimated wire
-loads at all 32 combinations of the ranges and sections, and reported the
-faults below. Areas where it found none: the reference-node headroom (at
-most 1.902 V, 1.96 V during start-up), the replica loop's step and start-up,
-the snubbers and bypasses up to 150 pH, the slow hot corner and every
-crossing for the small-signal rows and the noise figure, rppd and Rout
-current densities, ICmax, DC power, and the five blocks of the
-specification.
+The change to the bias, degeneration and compensation was reviewed before it
+was committed, by a reviewer who had only the specification and the changed
+design with its netlists. The layout was drawn at the same time on the
+provisional sizes, and took up the fixes below before it was signed off. The
+reviewer ran the schematic with estimated wire loads at all 32 combinations
+of the ranges and sections, and reported the faults below. Areas where it
+found none: the reference-node headroom (at most 1.902 V, 1.96 V during
+start-up), the replica loop's step and start-up, the snubbers and bypasses
+up to 150 pH, the slow hot corner and every crossing for the small-signal
+rows and the noise figure, rppd and Rout current densities, ICmax, DC power,
+and the five blocks of the specification.
 
 .. list-table::
    :header-rows: 1
