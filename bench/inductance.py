@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import sparams
-from measure.flat_netlist import (CELL, bench_paths, move_terminals, new_net, parse_netlist,
-                                  place_netlist, read_netlist, run_deck)
+from measure.flat_netlist import (CELL, bench_paths, move_terminals, new_net, place_netlist,
+                                  read_netlist, run_deck)
 from measure.signals import MeasureError, run
 
 SPARAMS_DECK  = ROOT / "bench" / "sparams.sp"
@@ -97,10 +97,6 @@ def sparams_deck(header, netlist_file):
     return place_netlist(lines, SPARAMS_DECK, header, netlist_file)
 
 
-def simulate(folder, deck):
-    return run_deck(folder, "inductance", deck, RECORD)
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -113,7 +109,7 @@ def measure(argv):
     rewired = folder / f"{CELL}_inductance.spice"
     rewired.write_text(netlist.text())
 
-    record = simulate(folder, sparams_deck(header, rewired))
+    record = run_deck(folder, "inductance", sparams_deck(header, rewired), RECORD)
     figures = sparams.measure(["--file", str(record)])
     figures += [(f"l_{path.name}_ph", path_inductance(path)) for path, _, _ in moves]
     return figures

@@ -1,7 +1,6 @@
 # ==============================================================================
 # flat_netlist.py    flat extracted netlist reader, rewiring and deck runner
 # ==============================================================================
-import argparse
 import fnmatch
 import os
 import re
@@ -9,7 +8,7 @@ import subprocess
 from collections import namedtuple
 from pathlib import Path
 
-from measure.signals import MeasureError
+from measure.signals import ArgumentParser, MeasureError
 
 ROOT     = Path(__file__).resolve().parents[1]
 CELL     = "gain_block"
@@ -271,11 +270,6 @@ def run_deck(folder, name, deck, record, timeout=TIMEOUT):
 # Command benches
 # ------------------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasureError(message)
-
-
 def setting(value, variable):
     if value:
         return value
@@ -286,7 +280,7 @@ def setting(value, variable):
 
 def bench_paths(program, argv):
     """Netlist, corner header and run folder from the options or the signoff settings."""
-    parser = Parser(prog=program)
+    parser = ArgumentParser(prog=program)
     parser.add_argument("--netlist", help="flat extracted netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--header",  help="corner header (default: $SIGNOFF_HEADER)")
     parser.add_argument("--dir",     help="run folder (default: $SIGNOFF_DIR)")

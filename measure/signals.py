@@ -165,16 +165,20 @@ def dbm_from_peak(amplitude, resistance):
 # Command line
 # ------------------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
+class ArgumentParser(argparse.ArgumentParser):
     """Argument parser that fails through MeasureError with status 1."""
+
+    def error(self, message):
+        raise MeasureError(message)
+
+
+class Parser(ArgumentParser):
+    """Argument parser with a --file option for one wrdata record."""
 
     def __init__(self, filename, **kwargs):
         super().__init__(**kwargs)
         self.filename = filename
         self.add_argument("--file", help=f"record to read (default: $SIGNOFF_DIR/{filename})")
-
-    def error(self, message):
-        raise MeasureError(message)
 
     def record(self, options):
         if options.file:

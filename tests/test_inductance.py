@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from measure import flat_netlist
 from measure.signals import MeasureError, read_wrdata
 
 CASES = ROOT / "tests" / "cases"
@@ -199,7 +200,7 @@ def test_schematic_top_alone_fails():
     text = (CASES / "inductance_hierarchical.spice").read_text()
     top = text[text.index(".subckt gain_block"):]
     with pytest.raises(MeasureError, match="cascode, which is no kit device"):
-        inductance.parse_netlist(top, "top")
+        flat_netlist.parse_netlist(top, "top")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -217,13 +218,13 @@ def test_binary_netlist_fails(tmp_path):
 @pytest.mark.parametrize("text", ["", "* comment only\n"])
 def test_empty_netlist_fails(text):
     with pytest.raises(MeasureError, match="no netlist"):
-        inductance.parse_netlist(text, "empty")
+        flat_netlist.parse_netlist(text, "empty")
 
 
 def test_truncated_netlist_fails():
     text = (CASES / "inductance_flat.spice").read_text()
     with pytest.raises(MeasureError, match="has no .ends"):
-        inductance.parse_netlist(text[:text.index("X6")], "truncated")
+        flat_netlist.parse_netlist(text[:text.index("X6")], "truncated")
 
 
 GARBLED = [
@@ -243,7 +244,7 @@ def test_garbled_netlist_fails(replaced, by, message):
     text = (CASES / "inductance_flat.spice").read_text()
     assert replaced in text
     with pytest.raises(MeasureError, match=message):
-        inductance.parse_netlist(text.replace(replaced, by), "garbled")
+        flat_netlist.parse_netlist(text.replace(replaced, by), "garbled")
 
 
 # ------------------------------------------------------------------------------
