@@ -16,14 +16,19 @@ Xchoke      vcc out         bench_choke
 Xblock2     out port2       bench_block
 Rload       port2 0         50 noisy=0
 
+* 0.1 to 20 GHz in steps of 0.1 GHz, so point 19 falls on 2 GHz exactly
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
 op
-noise v(port2) Vsource lin 3 1.9e9 2.1e9
+noise v(port2) Vsource lin 200 0.1e9 20e9
 setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
-let nf_at = nf[1]
-let f_at = real(frequency[1]) / 1e9
+let nf_at = nf[19]
+let f_at = real(frequency[19]) / 1e9
 echo "nf_2g_db = $&nf_at"
 echo "nf_freq_ghz = $&f_at"
+wrdata noise.dat nf
 .endc
 .end

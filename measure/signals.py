@@ -138,12 +138,17 @@ def uniform_step(time):
     return step
 
 
-def tone_amplitude(samples, step, freq):
-    """Peak amplitude of the component at freq, exact when the record is coherent."""
+def tone_phasor(samples, step, freq):
+    """Complex peak amplitude of the component at freq, cosine phase at the first sample."""
     samples = np.asarray(samples, dtype=float)
     cycles = freq * step * np.arange(samples.size)
     phase = 2 * np.pi * (cycles - np.floor(cycles))
-    return 2 * abs(np.dot(samples, np.exp(-1j * phase))) / samples.size
+    return 2 * np.dot(samples, np.exp(-1j * phase)) / samples.size
+
+
+def tone_amplitude(samples, step, freq):
+    """Peak amplitude of the component at freq, exact when the record is coherent."""
+    return abs(tone_phasor(samples, step, freq))
 
 
 # ------------------------------------------------------------------------------
