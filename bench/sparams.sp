@@ -24,7 +24,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 op
-sp dec 40 10meg 40g
+* The decade grid steps from 39.8 GHz to 42.2 GHz, so the sweep runs one
+* point past 40 GHz and the 40 GHz end of the rows is interpolated.
+sp dec 40 10meg 42.2g
 let s11_re = real(s_1_1)
 let s11_im = imag(s_1_1)
 let s21_re = real(s_2_1)

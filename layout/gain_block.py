@@ -1,9 +1,12 @@
 # ==============================================================================
 # gain_block.py    layout of the Darlington-cascode gain block
 # ==============================================================================
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 try:
     import klayout.db as db
@@ -14,6 +17,12 @@ if not os.environ.get("PDK_ROOT"):
     sys.exit("gain_block.py: PDK_ROOT is not set")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes and deletes fixed file names in the temporary
+# folder as it loads, so two layouts drawn at once break each other. Each run
+# gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="gain_block_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gain_block.gds"

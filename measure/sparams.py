@@ -71,11 +71,18 @@ def stability_factors(s11, s12, s21, s22):
     return mu, mu_prime
 
 
+def band_points(freq, values, low, high):
+    """Values at the points from low to high, with both edges interpolated."""
+    inside = band(freq, low, high)
+    edges = [value_at(freq, values.real, edge) + 1j * value_at(freq, values.imag, edge)
+             for edge in (low, high)]
+    return np.concatenate(([edges[0]], values[inside], [edges[1]]))
+
+
 def sparameter_figures(freq, s, f_gain, match_low, match_high, mu_low, mu_high):
     s21_db = db20(s["s21"])
-    stable = band(freq, mu_low, mu_high)
-    mu, mu_prime = stability_factors(s["s11"][stable], s["s12"][stable],
-                                     s["s21"][stable], s["s22"][stable])
+    stable = {name: band_points(freq, s[name], mu_low, mu_high) for name in PARAMETERS}
+    mu, mu_prime = stability_factors(stable["s11"], stable["s12"], stable["s21"], stable["s22"])
     return [
         ("s21_2g_db",   value_at(freq, s21_db, f_gain)),
         ("f3db_ghz",    corner_frequency(freq, s21_db, f_gain) / 1e9),

@@ -225,3 +225,19 @@ def test_band_edge_between_points_is_interpolated():
     s22 = np.array([-30.0, -20.0, -8.0, -6.0])
     edge = sparams.band_max(freq, s22, 1e9, 6e9)
     assert edge == pytest.approx(-14.0, abs=1e-9)
+
+
+def test_stability_reaches_the_band_edge_between_points(run):
+    # The sweep's grid steps from 39.8 GHz to 42.2 GHz, and |S22| rises to the
+    # top, so the least mu of the band lies at the 40 GHz edge between points.
+    freq = np.geomspace(10e6, 10e6 * 10 ** (145 / 40), 146)
+    s = single_pole(freq)
+    s["s22"] = 0.1 + 0.8 * freq / freq[-1] + 0j
+    status, figures, _ = run(s, freq=freq)
+    assert status == 0
+
+    edge = {name: np.interp(40e9, freq, s[name].real) + 1j * np.interp(40e9, freq, s[name].imag)
+            for name in s}
+    mu, mu_prime = edwards_sinsky(*(np.array([edge[name]]) for name in ("s11", "s12", "s21", "s22")))
+    assert freq[-2] < 40e9 < freq[-1]
+    assert figures["mu_min"] == pytest.approx(min(mu[0], mu_prime[0]), abs=1e-4)
