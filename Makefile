@@ -12,13 +12,15 @@ CORNER   ?= tt
 CROSSINGS        := tests/crossings.toml
 CROSSING_BENCHES := sparams noise bias startup
 CROSSING_CORES   ?= 3
+DATASHEET_CORES  ?= 3
 
 # The layout needs the interpreter that carries the klayout module.
 PYTHON_EXE ?= python3
 LAYOUT     := build/layout/gain_block.gds
 LAYOUT_PNG := doc/layout.png
 
-.PHONY: sim test pytest signoff crossings layout layout-png deps clean
+.PHONY: sim test pytest signoff crossings multitone touchstone plots datasheet layout \
+        layout-png deps clean
 
 # ------------------------------------------------------------------------------
 # Main figures at one corner
@@ -60,6 +62,26 @@ crossings: deps layout
 		test $$status -le 1 || exit $$status; \
 	done
 	$(PYTHON) tests/crossings_table.py --config $(CROSSINGS)
+
+# ------------------------------------------------------------------------------
+# 32-tone dynamic range of the model, outside CI
+# ------------------------------------------------------------------------------
+multitone: deps layout
+	$(PYTHON) scripts/multitone.py
+
+# ------------------------------------------------------------------------------
+# Touchstone files, datasheet curves and tables, outside CI
+# ------------------------------------------------------------------------------
+touchstone: deps layout
+	$(PYTHON) scripts/touchstone.py --cores $(DATASHEET_CORES)
+
+plots: deps layout
+	$(PYTHON) scripts/plots.py --cores $(DATASHEET_CORES)
+
+# signoff run ends with status 0 on SIGNOFF OPEN, so the tables show open rows too.
+datasheet: deps layout
+	$(SIGNOFF) run $(MAIN)
+	$(PYTHON) scripts/datasheet_tables.py
 
 # ------------------------------------------------------------------------------
 # Layout

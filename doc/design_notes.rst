@@ -260,3 +260,42 @@ the other's lane. The foot now runs to its lane on Metal3, so the layout is
 well formed with either length, and the fault reaches the extracted rows as
 a wrong Q3 base voltage (S21 -12.75 dB at ss_cold, extracted, in the
 faults check of the signoff run) rather than as a short.
+
+19. Cubic term fitted on the P1dB steps
+---------------------------------------
+
+The first fit of the model's cubic term took the p1db bench's record, with
+drive steps at -20, -10, -6, -4, -2, 0, +2 and +4 dBm. Fitted with one to
+three odd terms on four to eight of those steps, the cubic gave a model OIP3
+anywhere from 19.8 dBm to 28.3 dBm at tt, against +23.67 dBm from the
+transistor two-tone. The jump from -20 dBm to -10 dBm leaves a single step
+in the region where the cube dominates, and the steps above -2 dBm lie past
+0.5 dB of compression, where the seventh and higher orders take over. The
+model bench now runs a sweep of its own (``bench/tone_sweep.sp``), in 3 dB
+steps from -20 dBm to -5 dBm, and fits the first, third and fifth orders to
+the complex gain. Fits of four to seven points at 3 dB spacing then agreed
+within 0.45 dB at tt. The figures are from exploratory runs of the extracted
+netlist at tt and skew_hot on 2026-12-23, outside the repository. The model
+still reads 0.6 dB to 1.4 dB above the transistor two-tone at every corner
+(datasheet, section 7).
+
+20. Layouts drawn at once broke each other
+------------------------------------------
+
+The first faults run lost the feedback resistor fault, because its
+``make layout`` stopped with a missing ``/tmp/via_stack_code_pre.py``. The
+kit's PCell library writes each preprocessed module to a fixed name in the
+temporary folder and deletes it after loading, so two layout runs that start
+together (two fault builds here) delete each other's file. The layout script
+now gives each run a temporary folder of its own before it loads the
+library.
+
+21. Stability row cut short at 39.8 GHz
+---------------------------------------
+
+The S-parameter sweep of 40 points a decade from 10 MHz stopped at its last
+grid point below 40 GHz, 39.81 GHz, so the stability row and the Touchstone
+files ended 0.19 GHz short of the range. The sweep now runs one grid point
+past 40 GHz, to 42.17 GHz, and the sparams measurement interpolates the
+S-parameters at both band edges, so mu and mu' are also taken at exactly
+40 GHz.

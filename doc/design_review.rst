@@ -33,7 +33,7 @@ The table lists the findings in the order they were raised.
      - high
      - Pad at the Rf end of Cfb, Cfb couples the pad to the Q1 base, which
        is biased through Rb. Cfb is now 16.5 pF (design notes, entry 3).
-     - stability row, every corner, from 10 MHz: 1.165
+     - stability row, every corner, from 10 MHz: 1.163
    * - 2
      - Start-up of about 27 us, because only the 100 uA reference charged the
        bench's 1 nF input block from 0 V.
@@ -68,7 +68,8 @@ The table lists the findings in the order they were raised.
      - Cc1 holds the Q1 collector still, and Rc1 is 170 ohm now (finding
        19). The peak is still 1.48 V fast and hot, so the case stays open
        (pending list).
-     - vce_follower, reported, every corner: 1.27 V, 1.48 V at ff_hot
+     - vce_follower, reported, every corner: 1.27 V, 1.48 V at ff_hot;
+       datasheet, section 5, against the BVceo rating
    * - 7
      - Power-down figure would include the bench reference current.
      - medium
@@ -87,7 +88,7 @@ The table lists the findings in the order they were raised.
      - Harmless, 400 ohm over beta is well below 1/gm3. The planned base
        stopper was dropped because it peaked the gain (design notes,
        entry 2).
-     - stability row, every corner: 1.165
+     - stability row, every corner: 1.163
 
 2. Cases raised after the plan
 ------------------------------
@@ -152,7 +153,7 @@ described in design notes, entries 9 to 12.
      - Q2 is 50 emitters at 400 uA and Q3 20 emitters at 1 mA, which cuts
        the HBT's share of the loop's excess phase. The capacitor across Rf
        went from 20 fF to 5 fF.
-     - stability row at skew_hot: 1.127; crossings hbt_slow_cold: 1.140
+     - stability row at skew_hot: 1.126; crossings hbt_slow_cold: 1.140
    * - 13
      - S21 10.80 dB, S22 -7.66 dB, S11 -10.67 dB and a noise figure of
        5.39 dB at ss, 2.375 V, 85 C. The rsil degeneration rises 18 % while
@@ -171,7 +172,7 @@ described in design notes, entries 9 to 12.
        and a damped snubber (13 ohm, 0.47 pF) sits at each Q3 base. The
        inductance bench adds each drawn path's estimated inductance to the
        extracted netlist.
-     - stability_inductance row, every corner: 1.142, 1.103 at skew_hot
+     - stability_inductance row, every corner: 1.141, 1.102 at skew_hot
        (15 pH on the Cb3 plates, 16 pH in the Q2 emitter return, 26 pH on
        Cc1, 141 pH in the supply feed)
    * - 15
@@ -188,7 +189,7 @@ described in design notes, entries 9 to 12.
        emitter node) and Q3. With its base held low through R1, Q2 is rated
        against BVcbo.
      - vce_off_gain, reported: 2.08 V, 2.34 V at ff_hot against 3.8 V;
-       vce_off_cascode: 0.57 V at ss_cold
+       vce_off_cascode: 0.57 V at ss_cold; datasheet, section 5
    * - 17
      - Twenty Q2 devices in one line, about 470 um long.
      - medium
@@ -252,7 +253,7 @@ and the five blocks of the specification.
      - high
      - 5 fF across Rf again, and Re2 drawn right under the Q2 row. With the
        same budgets, 30 pH gives at least 1.084 (design notes, entry 15).
-     - stability_inductance row, every corner: 1.103 at skew_hot
+     - stability_inductance row, every corner: 1.102 at skew_hot
    * - 21
      - The 2 um rsil ballasts carry 2.29 mA/um when Q2 draws 22.9 mA (wcs
        resistors, bcs HBTs, 85 C).
@@ -268,16 +269,18 @@ and the five blocks of the specification.
        resistor and strap is sized for 22.9 mA. A follower to feed Rb would
        put a third Vbe in the reference node, which the 2.125 V headroom at
        ss_cold does not allow.
-     - crossings table: dc_power 56.4 mW to 64.6 mW; bias_spread: 4.1 %
+     - crossings table: dc_power 56.4 mW to 64.6 mW; bias_spread: 4.1 %;
+       datasheet, section 5
    * - 23
      - Q3 sits at 1.44 V to 1.51 V DC at -40 C and peaks near 2.3 V at
        P1dB, above the VBIC model's 1.6 V warning level.
      - low
      - None in the circuit. The base is held stiff by a 1 mA divider, so Q3
        is rated against BVcbo as the specification allows. Figures of Q3
-       above 1.6 V lie outside the model's range, which the datasheet must
-       state.
-     - vce_cascode, reported: 2.37 V, 2.45 V at ss_cold against 3.8 V
+       above 1.6 V lie outside the model's range, which the datasheet
+       states.
+     - vce_cascode, reported: 2.37 V, 2.45 V at ss_cold against 3.8 V;
+       datasheet, section 5
    * - 24
      - Q2r reaches 1.66 V for about 180 ns during start-up at ss_cold, against
        0.89 V to 1.29 V at rest.

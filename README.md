@@ -31,9 +31,10 @@ The table gives every row of the specification as judged by
 `signoff run signoff/gain_block.toml` (signoff 1.6c, 2026-12-23). The whole
 amplifier is drawn as one cell, so every figure comes from its extracted
 netlist (capacitance only), with the kit's device models, at the five
-corners of the specification. No model has been built yet. Typical is the
-tt corner, and worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot,
-2.375 V) and skew_hot (slow HBTs against fast passives, hot, 2.375 V).
+corners of the specification, except the model rows, which are measured on
+the real-number model fitted on that netlist. Typical is the tt corner, and
+worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot, 2.375 V) and
+skew_hot (slow HBTs against fast passives, hot, 2.375 V).
 
 | Row | Limit | Typical | Worst | Worst at | Source | Status |
 |-----|-------|---------|-------|----------|--------|--------|
@@ -41,7 +42,7 @@ tt corner, and worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot,
 | bandwidth, upper -3 dB frequency | at least 10 GHz | 13.64 GHz | 11.35 GHz | ss_hot | extracted | met |
 | s11, 0.1 to 6 GHz | at most -10 dB | -18.33 dB | -14.96 dB | ss_hot | extracted | met |
 | s22, 0.1 to 6 GHz | at most -10 dB | -16.63 dB | -11.34 dB | ss_hot | extracted | met |
-| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.165 | 1.127 | skew_hot | extracted | met |
+| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.163 | 1.126 | skew_hot | extracted | met |
 | noise_figure at 2 GHz | at most 5.5 dB | 3.71 dB | 4.69 dB | skew_hot | extracted | met |
 | oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.67 dBm | +21.17 dBm | skew_hot | extracted | met |
 | p1db, output (stretch) | at least +5 dBm | +10.66 dBm | +9.41 dBm | skew_hot | extracted | met |
@@ -57,7 +58,7 @@ tt corner, and worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot,
 | function, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.57 dB | 11.63 dB | skew_hot | extracted | met |
 | power_down, vcc current with the enable low | at most 10 uA | 0.008 uA | 0.022 uA | ss_hot | extracted | met |
 | startup, enable to 2 % of the output current | at most 10 us | 1.46 us | 1.81 us | ss_hot | extracted | met |
-| model_oip3, model against transistors | at most 2.0 dB | | | | model | not built |
+| model_oip3, model OIP3 against the transistor two-tone | at most 2.0 dB | 0.89 dB | 1.42 dB | ss_cold | model | met |
 
 The project adds rows of its own to the same run. They are judged like the
 specification's, and the reported ones gate nothing.
@@ -65,8 +66,8 @@ specification's, and the reported ones gate nothing.
 | Row | Limit | Typical | Worst | Worst at | Status |
 |-----|-------|---------|-------|----------|--------|
 | s21_mismatch, S21 in each of 30 mismatch samples | 11.0 to 14.0 dB | | 12.47 to 12.75 dB | tt | met |
-| stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.158 | tt | met |
-| stability_inductance, mu with the drawn paths' inductance | at least 1.05 | 1.142 | 1.103 | skew_hot | met |
+| stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.157 | tt | met |
+| stability_inductance, mu with the drawn paths' inductance | at least 1.05 | 1.141 | 1.102 | skew_hot | met |
 | bias_loop_margin, replica loop phase margin from a loop-break | at least 45 deg | 116.1 deg | 109.1 deg | ss_cold | met |
 | bias_loop_crossover, replica loop unity-gain frequency | at most 10 MHz | 5.36 MHz | 6.26 MHz | ss_cold | met |
 | bias_overshoot, 10 % reference step | at most 10 % | 0.0002 % | 0.0002 % | tt | met |
@@ -74,6 +75,17 @@ specification's, and the reported ones gate nothing.
 | startup_final, settled current against an amplifier enabled throughout | at most 1 % | 0 % | 0 % | every corner | met |
 | vce_off_gain, Q2 with the enable low (reported) | at most 3.8 V | 2.08 V | 2.34 V | ff_hot | met |
 | vce_off_cascode, Q3 with the enable low (reported) | at most 1.4 V | 0.42 V | 0.57 V | ss_cold | met |
+| model_gain, model gain at 2 GHz in Icarus | 11.0 to 14.0 dB | 12.60 dB | 11.69 dB | skew_hot | met |
+
+Four planted faults are patches that the faults check applies to a copy of
+the project, and each must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| cascode_divider_swapped | Rtop and Rbot lengths exchanged in the circuit and the layout script | s21 |
+| feedback_resistor_half | Rf drawn at half its length in the circuit and the layout script | model_gain, on the model fitted on the faulty layout |
+| model_cubic_on_output | the model's cubic term taken on the amplified signal | model_oip3 |
+| cc1_via_missing | a via stack missing at Cc1 in the layout script | lvs, in the layout configuration |
 
 The drawn amplifier has a configuration of its own,
 `signoff/gain_block_layout.toml`, which ends SIGNOFF PASS: zero DRC errors,
@@ -84,11 +96,16 @@ made by `make layout-png` from the GDS that `make layout` draws.
 
 ![Layout of the gain block](doc/layout.png)
 
-The main run ends SIGNOFF OPEN. Every item that fails or is not built yet
-stands in `signoff/pending` with its reason: the model and its row, the
-32-tone model bench, the model fault, the datasheet, and the vce_follower
-row, which is reported only and missed at the fast hot corner. The range
-crossings are in `doc/crossings.rst`, made by `make crossings` on the
+Both configurations end SIGNOFF PASS. The vce_follower row is reported
+only and gates nothing. It is missed at the fast hot corner by 0.08 V and
+stays in `signoff/pending`, with its reason, as an open item of the
+project's own. The datasheet, `doc/datasheet.rst`, gives
+every figure with its source and run, the curves, the reliability figures,
+the layout and the model. The real-number model is `model/gain_block_model.sv`,
+and its 32-tone dynamic range is in `doc/multitone.rst`. The S-parameters of
+the extracted amplifier at tt and at the worst corner for match and
+bandwidth are `doc/gain_block_tt.s2p` and `doc/gain_block_ss_hot.s2p`. The
+range crossings are in `doc/crossings.rst`, made by `make crossings` on the
 extracted netlist. The design review and its findings are in
 `doc/design_review.rst`, and each design failure met is in
 `doc/design_notes.rst`.
@@ -128,8 +145,9 @@ The top cell `gain_block` has the ports below.
 ## 3. Use
 
 The project needs `signoff`, the project's sign-off command, together with
-ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3 with numpy,
-pytest and klayout (pinned in `requirements.txt`). The layout script runs in
+ngspice, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3
+with numpy, pytest, klayout, matplotlib, pillow and scikit-rf (pinned in
+`requirements.txt`). The layout script runs in
 `$PYTHON_EXE`, or in `python3` where that is unset. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -144,9 +162,17 @@ Two commands do the whole set-up and work on a fresh machine:
 `make sim CORNER=ss_cold` runs the same benches at another corner. CI runs
 `.ci/run`, which installs what it uses and calls `make test`. `make layout`
 writes `build/layout/gain_block.gds` and runs as part of both commands.
-Two targets are kept out of CI: `make layout-png` makes `doc/layout.png`
-from the GDS, and `make crossings` runs the shortest benches at the range
-crossings and writes `doc/crossings.rst`.
+The targets below are kept out of CI. Each one runs its own simulations
+afresh and writes what it keeps in `doc/`.
+
+| Command | What it writes |
+|---------|----------------|
+| `make layout-png` | `doc/layout.png` from the GDS |
+| `make crossings` | the shortest benches at the range crossings, `doc/crossings.rst` |
+| `make multitone` | the model fitted at tt and skew_hot driven with 32 tones, `doc/multitone.rst` and `doc/multitone.png` |
+| `make touchstone` | a `.s2p` file of the extracted amplifier at each corner in `build/touchstone/`, the tt and ss_hot files in `doc/` |
+| `make plots` | the datasheet's curves, `doc/plot_*.png` |
+| `make datasheet` | a whole `signoff run` of the main configuration, then the generated tables of `doc/datasheet.rst` |
 
 ## 4. Files
 
@@ -154,8 +180,10 @@ crossings and writes `doc/crossings.rst`.
 |--------|----------|
 | `circuit/` | one subcircuit a file |
 | `layout/` | layout script and its picture script |
-| `bench/` | ngspice testbenches, the bench-model include, and the inductance and loop-gain command benches |
-| `measure/` | S-parameter, two-tone, compression, single-tone and loop-gain measurements, and the extracted-netlist reader of the command benches |
+| `model/` | real-number SystemVerilog model and the testbench that plays sampled records through it |
+| `bench/` | ngspice testbenches, the bench-model include, and the inductance, loop-gain and model command benches |
+| `measure/` | S-parameter, two-tone, compression, odd-order fit, model-fit, single-tone and loop-gain measurements, the Icarus runner, and the extracted-netlist reader of the command benches |
+| `scripts/` | generators of the 32-tone record, the Touchstone files, the datasheet's curves and tables |
 | `signoff/` | configurations, copies of the locked limits, pending list |
-| `doc/` | design review, design notes, crossings table and layout picture |
+| `doc/` | datasheet, design review, design notes, crossings table, 32-tone record, Touchstone files and pictures |
 | `tests/` | pytest checks, `cases/` with the project's test inputs, `faults/` with the planted faults, the crossings configuration and its table generator |
