@@ -30,6 +30,7 @@ SAMPLE_RATE   = 200e9
 SEED          = 1
 SETTLE        = 10e-9      # many time constants of a 20 GHz pole
 WINDOW        = 1e-6       # 1 MHz bins, so the model's noise sits well below IM3
+RECORD        = round((SETTLE + WINDOW) * SAMPLE_RATE)     # samples
 NOISE_BAND    = (1e9, 3e9)        # 2000 bins, flat gain
 
 
@@ -98,8 +99,7 @@ def model_parameters(fit):
 
 def tone_record(frequencies, amplitude):
     """Incident port voltage of equal tones, from cosine phase, settle plus window."""
-    count = round((SETTLE + WINDOW) * SAMPLE_RATE)
-    time = np.arange(count) / SAMPLE_RATE
+    time = np.arange(RECORD) / SAMPLE_RATE
     return sum(amplitude * np.cos(2 * np.pi * freq * time) for freq in frequencies)
 
 
@@ -120,8 +120,7 @@ def model_runs(parameters, folder):
     tones = twotone.two_tone(window_of(output), step, F1, F2)
     oip3_dbm = dict(twotone.intercept(*tones, LOAD))["oip3_dbm"]
 
-    silence = np.zeros(round((SETTLE + WINDOW) * SAMPLE_RATE))
-    output = icarus.play(image, silence, folder, "model_noise")
+    output = icarus.play(image, np.zeros(RECORD), folder, "model_noise")
     density = model_fit.record_noise_density(window_of(output), step, *NOISE_BAND) / gain
 
     return {

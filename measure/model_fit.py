@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from measure.signals import MeasureError
+from measure.signals import MeasureError, whole_count
 
 BOLTZMANN    = 1.380649e-23
 T_REFERENCE  = 290.0
@@ -95,8 +95,12 @@ def noise_figure_db(density, resistance):
     return 10 * math.log10(1 + density ** 2 / (BOLTZMANN * T_REFERENCE * resistance))
 
 
-def record_noise_density(samples, step, low, high):
-    """rms noise density in V/sqrt(Hz) of a record, averaged over the bins from low to high."""
+def record_noise_density(samples, step, low, high, exclude=None, minimum_bins=2):
+    """rms noise density in V/sqrt(Hz) of a record, averaged over the bins from low to high.
+
+    Bins on whole multiples of exclude (Hz) are left out, so a record that
+    also holds tones on that grid, and every product of them, reads its noise.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 2 or not np.all(np.isfinite(samples)):
         raise MeasureError("the noise record must hold at least 2 finite samples")
@@ -111,6 +115,9 @@ def record_noise_density(samples, step, low, high):
     density = 2 * np.abs(spectrum) ** 2 / (rate * samples.size)
     freq = np.fft.rfftfreq(samples.size, step)
     inside = (freq >= low) & (freq <= high)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than 2 bins from {low:.6g} to {high:.6g} Hz")
+    if exclude is not None:
+        grid = whole_count(exclude * samples.size * step, "the excluded grid in bins")
+        inside &= np.arange(freq.size) % grid != 0
+    if np.count_nonzero(inside) < minimum_bins:
+        raise MeasureError(f"fewer than {minimum_bins} bins from {low:.6g} to {high:.6g} Hz")
     return float(np.sqrt(density[inside].mean()))

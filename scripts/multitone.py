@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import icarus
+from measure import icarus, model_fit
 from measure.signals import MILLIWATT, MeasureError, whole_count
 
 CONFIG        = "signoff/gain_block.toml"
@@ -177,22 +177,9 @@ def noise_floor(output, sample_rate, span=FLOOR_SPAN_HZ, bandwidth=BANDWIDTH_HZ,
     on that grid falls on them, so the rest hold noise alone under drive.
     """
     samples = analysed_window(output, sample_rate, window, settle)
-    bin_width = sample_rate / samples.size
-    first = math.ceil(span[0] / bin_width)
-    last = math.floor(span[1] / bin_width)
-    if first < 1 or last >= samples.size / 2:
-        raise MeasureError(f"the floor span {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz "
-                           f"leaves 0 to half the sample rate")
-    bins = np.arange(first, last + 1)
-    if grid is not None:
-        bins = bins[bins % whole_count(grid / bin_width, "the grid in bins") != 0]
-    if bins.size < FLOOR_BINS:
-        raise MeasureError(f"the floor span holds {bins.size} free bins of "
-                           f"{bin_width / 1e6:g} MHz, at least {FLOOR_BINS} are needed")
-
-    spectrum = np.fft.rfft(samples) / samples.size
-    bin_watts = 2 * np.abs(spectrum[bins]) ** 2 / load
-    return float(dbm_from_watts(np.mean(bin_watts) * bandwidth / bin_width))
+    density = model_fit.record_noise_density(samples, 1 / sample_rate, *span, exclude=grid,
+                                             minimum_bins=FLOOR_BINS)
+    return float(dbm_from_watts(density ** 2 * bandwidth / load))
 
 
 # ------------------------------------------------------------------------------

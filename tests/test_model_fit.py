@@ -81,6 +81,23 @@ def test_tone_outside_band_is_not_noise():
     assert model_fit.record_noise_density(samples, 1 / rate, 1.9e9, 2.1e9) < 1e-12
 
 
+def test_excluded_grid_leaves_tones_out():
+    rate = 200e9
+    time = np.arange(200_000) / rate
+    noise = np.random.default_rng(7).normal(0, 1e-9 * math.sqrt(rate / 2), time.size)
+    tones = sum(0.1 * np.cos(2 * np.pi * freq * time) for freq in (1.95e9, 2.0e9, 2.05e9))
+    measured = model_fit.record_noise_density(noise + tones, 1 / rate, 1.5e9, 2.5e9,
+                                              exclude=5e6)
+    assert measured == pytest.approx(1e-9, rel=0.1)
+    assert model_fit.record_noise_density(noise + tones, 1 / rate, 1.5e9, 2.5e9) > 1e-7
+
+
+def test_too_few_free_bins_fail():
+    with pytest.raises(MeasureError, match="fewer than 100 bins"):
+        model_fit.record_noise_density(np.ones(200_000), 5e-12, 1.99e9, 2.01e9,
+                                       minimum_bins=100)
+
+
 @pytest.mark.parametrize("nf_db", [float("nan"), -1.0])
 def test_bad_noise_figure_fails(nf_db):
     with pytest.raises(MeasureError, match="noise figure"):
