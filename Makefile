@@ -52,7 +52,7 @@ signoff: layout
 # signoff sim exits 1 when a row is missed or not measured, and the table shows
 # both, so only other exit codes stop the run.
 crossings: deps layout
-	@cases="$$($(PYTHON) tests/crossings_table.py --config $(CROSSINGS) --cases)" || exit 1; \
+	@cases="$$($(PYTHON) -m tests.crossings_table --config $(CROSSINGS) --cases)" || exit 1; \
 	rm -rf build/crossings; \
 	for case in $$cases; do \
 		echo "=== $(SIGNOFF) sim $(CROSSINGS) --corner $$case"; \
@@ -61,27 +61,27 @@ crossings: deps layout
 		status=$$?; \
 		test $$status -le 1 || exit $$status; \
 	done
-	$(PYTHON) tests/crossings_table.py --config $(CROSSINGS)
+	$(PYTHON) -m tests.crossings_table --config $(CROSSINGS)
 
 # ------------------------------------------------------------------------------
 # 32-tone dynamic range of the model, outside CI
 # ------------------------------------------------------------------------------
 multitone: deps layout
-	$(PYTHON) scripts/multitone.py
+	$(PYTHON) -m scripts.multitone
 
 # ------------------------------------------------------------------------------
 # Touchstone files, datasheet curves and tables, outside CI
 # ------------------------------------------------------------------------------
 touchstone: deps layout
-	$(PYTHON) scripts/touchstone.py --cores $(DATASHEET_CORES)
+	$(PYTHON) -m scripts.touchstone --cores $(DATASHEET_CORES)
 
 plots: deps layout
-	$(PYTHON) scripts/plots.py --cores $(DATASHEET_CORES)
+	$(PYTHON) -m scripts.plots --cores $(DATASHEET_CORES)
 
 # signoff run ends with status 0 on SIGNOFF OPEN, so the tables show open rows too.
 datasheet: deps layout
 	$(SIGNOFF) run $(MAIN)
-	$(PYTHON) scripts/datasheet_tables.py
+	$(PYTHON) -m scripts.datasheet_tables
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -7,7 +7,6 @@ from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 from measure import sparams
 from measure.flat_netlist import (CELL, bench_paths, move_terminals, new_net, place_netlist,

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 from measure import loop
 from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 from measure import cubic, icarus, model_fit, twotone
 from measure.flat_netlist import bench_paths, place_netlist, run_deck

@@ -1,8 +1,7 @@
 # ==============================================================================
 # loop.py    crossover, phase margin and gain margin of a broken loop
 # ==============================================================================
-import sys, pathlib
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sys
 
 import numpy as np
 

@@ -1,8 +1,7 @@
 # ==============================================================================
 # p1db.py    output 1 dB compression from a stepped power sweep
 # ==============================================================================
-import sys, pathlib
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sys
 
 import numpy as np
 

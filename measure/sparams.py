@@ -1,8 +1,7 @@
 # ==============================================================================
 # sparams.py    gain, bandwidth, match and stability from S-parameters
 # ==============================================================================
-import sys, pathlib
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sys
 
 import numpy as np
 

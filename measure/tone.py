@@ -1,8 +1,7 @@
 # ==============================================================================
 # tone.py    transducer gain of a single tone over a window
 # ==============================================================================
-import sys, pathlib
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sys
 
 import numpy as np
 

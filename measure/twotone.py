@@ -1,8 +1,7 @@
 # ==============================================================================
 # twotone.py    two-tone output IP3 from a coherent transient
 # ==============================================================================
-import sys, pathlib
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import sys
 
 import numpy as np
 

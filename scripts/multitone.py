@@ -15,7 +15,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 from measure import icarus, model_fit
 from measure.signals import MILLIWATT, MeasureError, whole_count

@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
 DIGITS = 15
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")

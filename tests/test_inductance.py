@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_inductance.py    path rewiring and the inductance command bench
 # ==============================================================================
-import importlib.util
 import math
 import os
 import shutil
@@ -9,15 +8,12 @@ import shutil
 import numpy as np
 import pytest
 
+from bench import inductance
 from conftest import ROOT
 from measure import flat_netlist
 from measure.signals import MeasureError, read_wrdata
 
 CASES = ROOT / "tests" / "cases"
-
-spec = importlib.util.spec_from_file_location("inductance", ROOT / "bench" / "inductance.py")
-inductance = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(inductance)
 
 
 def flat_case(name="inductance_flat.spice"):

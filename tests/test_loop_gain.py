@@ -1,21 +1,18 @@
 # ==============================================================================
 # test_loop_gain.py    replica loop break and the loop gain command bench
 # ==============================================================================
-import importlib.util
 import os
 import shutil
 
 import pytest
 
+from bench import loop_gain
 from conftest import ROOT
 from measure.flat_netlist import Device, Selector, read_netlist
 from measure.signals import MeasureError
 
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("loop_gain", ROOT / "bench" / "loop_gain.py")
-loop_gain = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop_gain)
 
 
 def flat_case(name="loop_flat.spice"):

@@ -199,7 +199,7 @@ def test_late_start_fails(cli, tmp_path):
 
 
 def test_script_fails_without_record(tmp_path):
-    result = subprocess.run([sys.executable, "measure/p1db.py", "--file",
+    result = subprocess.run([sys.executable, "-m", "measure.p1db", "--file",
                              str(tmp_path / "absent.dat")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout == "" and "absent.dat" in result.stderr

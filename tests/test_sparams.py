@@ -213,7 +213,7 @@ def test_unknown_option_fails_with_status_1(run):
 
 def test_script_runs_from_project_root(tmp_path):
     path = write_sparams(tmp_path / "sparams.dat", single_pole())
-    result = subprocess.run([sys.executable, "measure/sparams.py", "--file", str(path)],
+    result = subprocess.run([sys.executable, "-m", "measure.sparams", "--file", str(path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0 and result.stderr == ""
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [

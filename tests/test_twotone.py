@@ -205,9 +205,9 @@ def test_floor_bins_avoid_products():
 
 def test_script_runs_from_project_root(record_file, tmp_path):
     path = cubic_file(record_file)
-    good = subprocess.run([sys.executable, "measure/twotone.py", "--file", str(path)],
+    good = subprocess.run([sys.executable, "-m", "measure.twotone", "--file", str(path)],
                           cwd=ROOT, capture_output=True, text=True)
-    bad = subprocess.run([sys.executable, "measure/twotone.py", "--file",
+    bad = subprocess.run([sys.executable, "-m", "measure.twotone", "--file",
                           str(tmp_path / "absent.dat")],
                          cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0 and good.stdout.startswith("oip3_dbm = ")
