@@ -96,6 +96,11 @@ def model_parameters(fit):
 # Model runs in Icarus
 # ------------------------------------------------------------------------------
 
+def incident_amplitude(dbm, load=LOAD):
+    """Peak incident port voltage of a tone of this available power."""
+    return math.sqrt(2 * load * 1e-3 * 10 ** (dbm / 10))
+
+
 def tone_record(frequencies, amplitude):
     """Incident port voltage of equal tones, from cosine phase, settle plus window."""
     time = np.arange(RECORD) / SAMPLE_RATE
@@ -106,21 +111,35 @@ def window_of(samples):
     return samples[-round(WINDOW * SAMPLE_RATE):]
 
 
+def tone_gain(output, amplitude):
+    """Voltage gain at F_GAIN of the model's output to one tone of this amplitude."""
+    return tone_amplitude(window_of(output), 1 / SAMPLE_RATE, F_GAIN) / amplitude
+
+
+def two_tone_oip3(output):
+    tones = twotone.two_tone(window_of(output), 1 / SAMPLE_RATE, F1, F2)
+    return dict(twotone.intercept(*tones, LOAD))["oip3_dbm"]
+
+
+def referred_noise(output, gain):
+    """Input-referred density of the model's output with no drive, for a gain in V/V."""
+    step = 1 / SAMPLE_RATE
+    return model_fit.record_noise_density(window_of(output), step, *NOISE_BAND) / gain
+
+
 def model_runs(parameters, folder):
     """Gain, OIP3 and noise figure measured on the model's own output."""
     image = icarus.compile_model(parameters, folder)
-    step = 1 / SAMPLE_RATE
-    amplitude = math.sqrt(2 * LOAD * 1e-3 * 10 ** (TONE_DBM / 10))
+    amplitude = incident_amplitude(TONE_DBM)
 
     output = icarus.play(image, tone_record([F_GAIN], amplitude), folder, "model_tone")
-    gain = tone_amplitude(window_of(output), step, F_GAIN) / amplitude
+    gain = tone_gain(output, amplitude)
 
     output = icarus.play(image, tone_record([F1, F2], amplitude), folder, "model_twotone")
-    tones = twotone.two_tone(window_of(output), step, F1, F2)
-    oip3_dbm = dict(twotone.intercept(*tones, LOAD))["oip3_dbm"]
+    oip3_dbm = two_tone_oip3(output)
 
     output = icarus.play(image, np.zeros(RECORD), folder, "model_noise")
-    density = model_fit.record_noise_density(window_of(output), step, *NOISE_BAND) / gain
+    density = referred_noise(output, gain)
 
     return {
         "gain_2g_db": 20 * math.log10(gain),
@@ -143,6 +162,11 @@ def measure(argv):
     icarus.write_parameters(folder / "model_parameters.json", parameters)
     model = model_runs(parameters, folder)
 
+    return figures(fit, parameters, model)
+
+
+def figures(fit, parameters, model):
+    """Printed figures of the transistor fit, the parameters and the model runs."""
     return [
         ("gain_2g_db",             model["gain_2g_db"]),
         ("oip3_dbm",               model["oip3_dbm"]),

@@ -283,9 +283,10 @@ still reads 0.6 dB to 1.4 dB above the transistor two-tone at every corner
 ------------------------------------------
 
 The first faults run lost the feedback resistor fault, because its
-``make layout`` stopped with a missing ``/tmp/via_stack_code_pre.py``. The
-kit's PCell library writes each preprocessed module to a fixed name in the
-temporary folder and deletes it after loading, so two layout runs that start
+``make layout`` stopped on a preprocessed module file that had gone missing
+from the temporary folder. The kit's PCell library writes each preprocessed
+module to a fixed name in the temporary folder and deletes it after loading,
+so two layout runs that start
 together (two fault builds here) delete each other's file. The layout script
 now gives each run a temporary folder of its own before it loads the
 library.
@@ -299,3 +300,112 @@ files ended 0.19 GHz short of the range. The sweep now runs one grid point
 past 40 GHz, to 42.17 GHz, and the sparams measurement interpolates the
 S-parameters at both band edges, so mu and mu' are also taken at exactly
 40 GHz.
+
+22. Q1, Q2 and Q1r past BVceo on the enable edges
+-------------------------------------------------
+
+On the enable edge the bias ramps for about 0.35 us while Rc1 holds the Q1
+collector a fixed drop below vcc, so Q1 passes 0.1 mA with its collector
+near the supply. On the disable edge the reference shunt collapses the bias
+in a few nanoseconds, and the open foot switch lets b3 rise before Q2 has
+turned off. The schematic edge runs (enable rising at 1 us and falling at
+5 us, peak Vce while the collector current is above 0.1 mA) gave, at tt and
+ff_hot, Q1 2.46 V and 2.59 V on the rising edge and 2.45 V and 2.57 V on the
+falling edge, Q1r 1.70 V and 1.90 V, and Q2 1.70 V and 1.93 V on the falling
+edge. Q3 stayed below 1.5 V with no reversed base current worth naming.
+
+A series switch in the Rc1 feed cannot help, because Q1 passes 0.1 mA with
+its emitter near ground whenever its collector is fed from vcc. The Q1
+collector must instead be held down by a clamp that is armed only while
+the amplifier is enabled and that lets go once the bias is up. Three
+arrangements were run at the five corners on the schematic.
+
+1. A clamp transistor Qk (ten emitters) from c1 to the divider foot, its
+   base on a 1.5 to 1 divider from c1, and a one-emitter Qp whose base is
+   taken from e1 through 20 kohm and which shorts the clamp's base once Q2
+   is biased. The foot switch gate was delayed by an RC of 113 ns on the
+   falling edge and driven at once on the rising edge. Q1 fell to 1.43 V
+   (tt) and 1.37 V (ff_hot) on the rising edge but stayed at 1.60 V on the
+   falling edge. With the divider at 1.4 to 1 and the RC doubled, ss_cold
+   and skew_hot still reached 1.44 V and 1.46 V on the falling edge, since
+   the 5.5 mA of clamp current lifted the foot by 0.14 V and the decaying
+   gate weakened the foot switch.
+2. The clamp and its divider returned to ground, with an NMOS switch in
+   series with the upper divider leg on the delayed enable, and a copy of
+   the clamp on the replica follower. Q1 then held 1.29 V at every corner.
+   The replica clamp at a ratio of 1.3 saturated Q1r (its collector held at
+   1.11 V) and stopped the solver at tt and ff_hot; at 1.9 and 1.6 Q1r still
+   reached 1.55 V and 1.46 V at ff_hot on the falling edge, because the
+   reference shunt turned Q1r off within 5 ns, faster than the clamp's
+   release transistor let go. A three times higher replica divider with a
+   degenerated release transistor made it slower, 1.57 V.
+3. The reference shunt was made weak (1 um, about 0.33 mA at every corner),
+   so the reference node falls in about 80 ns, and the delayed enable was
+   buffered by two inverters, so the clamp switches and the foot switch see
+   a full swing until the RC node crosses mid-supply, about 600 ns after
+   the enable falls at tt. This met every edge row at the five corners:
+   Q1 at most 1.28 V (ss_cold), Q1r 1.36 V (ff_hot), Q2 1.35 V (ff_hot) and
+   Q3 1.78 V (ss_cold).
+
+The third arrangement is the one built (section 23). All figures are from
+exploratory schematic runs of 2026-12-23 outside the repository, whose decks
+are not kept; the final figures are those of the edge rows.
+
+23. The sequenced enable and the collector clamps
+-------------------------------------------------
+
+The design as built after entry 22 has three parts.
+
+The power switch keeps its enable inverter. Its reference shunt is now a
+weak device (sg13_hv_nmos 1 um by 0.45 um) that sinks about 0.33 mA in
+saturation, so the reference node and with it every base of the amplifier
+fall in about 80 ns on the disable edge, and it still holds the node near
+0.2 V against the 100 uA reference when disabled. A second stage drives a
+node that is charged at once when the enable rises (a 4 um PMOS) and
+discharged through 118 kohm of rppd into 7.4 pF of MIM when it falls. Two
+inverters buffer that node into the delayed enable, which turns off about
+600 ns after the enable falls at tt and turns on within a few nanoseconds
+after it rises. The divider foot switch is driven by the delayed enable, so
+Rtop cannot lift b3 until Q2 has been off for hundreds of nanoseconds.
+
+The Darlington pair gains a clamp on the Q1 collector. Qk (npn13G2, ten
+emitters) sinks current from c1 to ground whenever c1 rises above about
+1.3 times its own Vbe (about 1.2 V to 1.3 V over the corners), set by an
+rppd divider of 12 kohm over 40 kohm. An NMOS switch on the delayed enable
+sits in series with the upper leg, so the clamp draws nothing when the
+amplifier is off. A one-emitter Qp, whose base is taken from e1 through
+20 kohm, shorts the clamp's base once e1 is near its bias, so in steady
+state the clamp is off and costs only the 0.14 mA of its divider, which
+Rc1 carries. The replica follower has the same clamp at 1/20 scale with an
+rhigh divider of 1.6 to 1 (Qkr, Qpr, one emitter each). While Q1 conducts
+less than about 3 mA its collector is held at the clamp level, so its Vce
+stays near 1.2 V. On the disable edge the bias falls over about 80 ns while
+the clamp is still armed.
+
+Rc1 is now 192 ohm of rsil (section 24), and Rf is drawn 4 um wide
+(section 25). No other block changes. DC power rises by about 0.5 mW.
+
+24. Follower Vce at compression, fast and hot, again
+----------------------------------------------------
+
+vce_follower stayed at 1.48 V at ff_hot with Rc1 of 170 ohm of rppd. The
+follower's base falls by two Vbe from cold to hot while an rppd feed holds
+its collector a nearly fixed drop below vcc. Rc1 is now rsil (+3100 ppm/K),
+whose drop grows with temperature. It was sized for the worse of ss_cold
+and ss_hot, since the rsil sheet spread is wider than the rppd spread and
+ss_hot is high sheet and hot. At 192 ohm (3 um by 81.55 um) the schematic
+gives a DC Vce1 of 0.94 V at ff_hot (1.11 V before) and a peak of 1.32 V at
+P1dB, with the forward Vbc at 0.26 V at ss_hot and 0.18 V at ss_cold. The
+clamp divider of entry 23 adds 0.14 mA to Rc1, and the forward Vbc at
+ss_hot is then 0.29 V. These are exploratory schematic figures of
+2026-12-23; the final figures are the vce_follower row and the printed Vbc.
+
+25. Feedback resistor over its current density at P1dB
+------------------------------------------------------
+
+Rf (270 ohm of rppd, 2 um wide) carries about 4.98 mA per volt of output at
+2 GHz, so at the P1dB of +10.7 dBm it carried 3.8 mA RMS, 1.9 mA/um against
+the 1.2 mA/um of rppd. It is now drawn 4 um wide and 3.9 um long at the same
+270 ohm. Its extra plate capacitance moved S21 at skew_hot by less than
+0.01 dB on the schematic. The density rows hold every resistor that carries
+signal or bias current at P1dB against its material's rule.

@@ -7,11 +7,14 @@ was a concrete failing case worked by hand on the kit's models. The plan
 carried every fix before design started. The first circuit was then read as
 built and run at the range crossings (section 3), and the change that
 mended it was reviewed before it was committed, by a reviewer who had only
-the specification and the changed design (section 4). The last column names the
-bench or configuration that now covers each case, with its figure from the
+the specification and the changed design (section 4). The amplifier as
+signed off and the plan to repair its ratings were then read again
+(section 5). The last column names the bench or configuration that now
+covers each case. In sections 1 to 4 it gives the figure from the
 ``signoff run signoff/gain_block.toml`` run of 2026-12-23 on the extracted
 layout, at the typical corner unless a corner is named, or from the
-``make crossings`` run of the same day, also extracted.
+``make crossings`` run of the same day, also extracted. The fixes of
+section 5 are being built, so their figures will come from the final run.
 
 1. Findings on the plan
 -----------------------
@@ -221,9 +224,11 @@ The change to the bias, degeneration and compensation was reviewed before it
 was committed, by a reviewer who had only the specification and the changed
 design with its netlists. The layout was drawn at the same time on the
 provisional sizes, and took up the fixes below before it was signed off. The
-reviewer ran the schematic with estimated wire loads at all 32 combinations
-of the ranges and sections, and reported the faults below. Areas where it
-found none: the reference-node headroom (at most 1.902 V, 1.96 V during
+reviewer ran the schematic of the change with estimated wire loads at
+combinations of the specification's ranges and the kit's sections, and
+reported the faults below. No record of those runs is kept in the project,
+so which combinations were run is not known here. Areas where the review
+reported no fault: the reference-node headroom (at most 1.902 V, 1.96 V during
 start-up), the replica loop's step and start-up, the snubbers and bypasses
 up to 150 pH, the slow hot corner and every crossing for the small-signal
 rows and the noise figure, rppd and Rout current densities, ICmax, DC power,
@@ -239,13 +244,17 @@ and the five blocks of the specification.
      - Fix
      - Covered by
    * - 19
-     - Q1 peaks at about 1.55 V at P1dB at ff, 2.625 V, 85 C, because c1
-       hangs a fixed drop below vcc and the DC Vce of Q1 follows the supply.
+     - With Rc1 at 140 ohm, Q1 peaks at 1.70 V at P1dB at ff_hot (ff,
+       2.625 V, 85 C), because c1 hangs a fixed drop below vcc and the DC
+       Vce of Q1 follows the supply. The figure is from the exploratory
+       schematic runs with estimated wire loads of 2026-12-23 (design
+       notes, entry 14).
      - high
-     - Rc1 went from 140 ohm to 170 ohm, which took the peak at ff_hot from
-       1.70 V to 1.48 V and puts the forward Vbc of Q1 at ss_cold at the
-       0.3 V allowed. No feed was found that does not follow vcc within the
-       headroom, so the case stays open (design notes, entry 14).
+     - Rc1 went from 140 ohm to 170 ohm, which took the peak at ff_hot to
+       1.48 V on the extracted layout and puts the forward Vbc of Q1 at
+       ss_cold at the 0.3 V allowed. No feed was found that does not follow
+       vcc within the headroom, so the case stayed open (design notes,
+       entry 14) until finding 27.
      - vce_follower, reported: 1.48 V at ff_hot (pending list)
    * - 20
      - With slow HBTs against fast passives at -40 C and every strap at its
@@ -285,5 +294,196 @@ and the five blocks of the specification.
      - Q2r reaches 1.66 V for about 180 ns during start-up at ss_cold, against
        0.89 V to 1.29 V at rest.
      - low
-     - None. The excursion lasts about 180 ns and is accepted as it is.
-     - not covered by a row
+     - None at the time. The excursion lasts about 180 ns and was accepted
+       as it was, until finding 25.
+     - edge_rise_q2r, every corner: figure from the final run
+
+5. Review of the signed-off amplifier and of the repair plan
+------------------------------------------------------------
+
+The amplifier signed off at the five corners on its extracted layout was
+read as built, with its circuit files, layout script, benches, tests and
+documents. The reviewer ran the extracted netlist at tt with held-out
+S-parameter, noise, two-tone and crossing decks, which agree with the
+project's figures within 0.22 dB, and drove the model at cases that it was
+not fitted on. The plan to repair the ratings was then read by a second
+reviewer, who worked its cases by hand on the kit's model parameters and
+simulated no circuit. Neither review's runs are kept in the project, so the
+failing cases below give the figures as the review reports them (Design
+review of the architecture, sections Review of the signed-off amplifier and
+Review of the differential plan). Findings on the differential version
+alone, which is not built, are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - At tt on the extracted layout, Q1 holds more than 1.4 V while it
+       carries over 1 mA for 117 ns of the rising enable edge, with a peak
+       of 2.46 V, and for 28 ns of the falling edge, up to 2.11 V. Rc1
+       holds c1 a fixed drop below vcc while the bias ramps, so Vce1 is
+       about vcc less 410 ohm times Ic1. Q1r follows the same path, and Q2r
+       reaches 1.505 V for 79 ns. No row read Vce during an edge.
+     - high
+     - Rows of the project's own at every corner on the peak Vce over both
+       enable edges of Q1, Q2, Q1r and Q2r against 1.4 V while their
+       collector current is above 0.1 mA, and of Q3 against 3.8 V with its
+       reversed base current under a fifteenth of the divider current. A
+       clamp whose level follows the bias holds the Q1 collector
+       (finding 36).
+     - edge_rise_q1, edge_fall_q1, edge_rise_q2, edge_fall_q2,
+       edge_rise_q1r, edge_fall_q1r, edge_rise_q2r, edge_fall_q2r,
+       edge_rise_q3, edge_fall_q3 and edge_q3_base, every corner: figure
+       from the final run
+   * - 26
+     - On the falling enable edge at tt (extracted), the open foot switch
+       lets Rtop lift the Q3 base by 63 % in 14.8 ns while the Q2 current
+       takes 14.6 ns to halve. Q2 passes 1.4 V at 8.4 mA, 1.5 V at 4.4 mA
+       and 1.6 V at 1.2 mA, and the output kicks to 3.08 V.
+     - medium
+     - The gate drive of the divider foot switch is delayed on the disable
+       edge, so that the switch opens after the gain stage is off
+       (finding 37).
+     - edge_fall_q2 and edge_fall_q3, every corner: figure from the final
+       run
+   * - 27
+     - Q1 peaks at 1.48 V at P1dB at ff_hot against 1.4 V, the one item on
+       the pending list (findings 6 and 19). The rppd Rc1 (+170 ppm/K)
+       hangs c1 a fixed drop below vcc, while the Darlington's base falls
+       by two Vbe, about 0.37 V, from cold to hot, and the forward Vbc
+       allowed at ss_cold bounds Rc1.
+     - medium
+     - Rc1 is 192 ohm of rsil, whose drop grows with temperature
+       (+3100 ppm/K) and so follows the falling base. Its size is set by
+       finding 38.
+     - vce_follower, every corner: figure from the final run
+   * - 28
+     - The Q2 base line is Metal2, 1.1 um by 114 um, fed by one riser at
+       its far end, about 8.3 ohm to the far device, and the Q1 bases are
+       fed from one end too. The extraction holds capacitance only and
+       cannot see this. With these resistances added to the extracted
+       netlist at tt the noise figure rises from 3.71 dB to 4.08 dB, and
+       with the route inductance mu falls from 1.163 to 1.132. At skew_hot
+       the same shift would put the noise figure near 5.06 dB against
+       5.5 dB. The centre feed of finding 17 holds for the Q2 collector
+       only.
+     - medium
+     - The Q2 base line is fed from its centre and the Q1 bases are
+       strapped from the middle. The inductance bench adds the estimated
+       resistance and inductance of these routes to the extracted netlist.
+     - noise_figure_routes and stability_inductance, every corner: figure
+       from the final run
+   * - 29
+     - Rf is rppd 2 um wide and carries 4.98 mA per volt of output at
+       2 GHz. At the P1dB of +10.66 dBm that is 3.8 mA RMS, 1.9 mA/um
+       against the kit's 1.2 mA/um for rppd, which is passed above
+       +6.7 dBm of output.
+     - medium
+     - Rf is 4 um wide at the same 270 ohm. Rows report the RMS current
+       density at P1dB of Rf, Rout, the Q2 ballasts, R1 and Rc1 against
+       the kit's rule for each material.
+     - density_rf, density_rout, density_ballast, density_r1 and
+       density_rc1, every corner: figure from the final run
+   * - 30
+     - The mu row stops at 40 GHz. 100 pH between the Q3 base terminals
+       and the rest of the base node gives mu' 0.61 at 50 GHz at tt while
+       the 40 GHz row passes, and at skew_hot the same path takes mu below
+       1 inside the band from 53.7 pH. The Q2 emitter return does so from
+       53 pH at skew_hot, against its estimate of 16 pH. The nominal
+       netlist holds mu of at least 1.07 up to 100 GHz.
+     - medium
+     - A row on mu from 10 MHz to 100 GHz on the extracted netlist with the
+       drawn paths' inductance, and the device-side path of the Q3 base
+       added to the inductance bench.
+     - stability_100g, every corner: figure from the final run
+   * - 31
+     - Q2r sits 6 um from both Q3 devices (13 mW each), outside the Q2
+       row. A rise of 3 K on Q2r moves the Q2 current by 1.9 %, which no
+       run shows.
+     - low
+     - Q2r is placed in the Q2 row, clear of Q3.
+     - no row of its own; drc and lvs of the layout configuration: figure
+       from the final run
+   * - 32
+     - The cubic model folds over above about +7 dBm of output, where its
+       output falls as the drive rises. It puts P1dB 3.2 dB high and IM3
+       6 dB low at -10 dBm per tone, does not invert as the amplifier
+       does, has half the transistors' group delay, and has a flat noise
+       figure where the transistors' rises with frequency. A transmitter
+       testbench that drives it near compression gets wrong results.
+     - medium
+     - A later piece of work: a saturating nonlinearity fitted on the
+       compression sweep, AM-PM, the amplifier's sign and delay, a noise
+       figure shaped with frequency and a stated input range. The finding
+       stays open until then.
+     - open, no row yet
+   * - 33
+     - Doubling A3 or halving the model gain in the model bench passed
+       every test. A garbled sweep (gains alternating 4.3 and 1.0) gave
+       a3 = +28.9 without an error, although the fit was said to be
+       checked. One known answer took Boltzmann's constant from the code
+       under test, so a constant ten times too large passed.
+     - medium
+     - Known-answer tests of the model bench's arithmetic (the A3 scaling,
+       the model gain, the referred noise and oip3_error_db), a residual
+       check that fails a sweep the odd series cannot fit, and physical
+       constants typed into the tests.
+     - pytest checks of the model bench and of the cubic fit, which a copy
+       of the model bench with A3 doubled or with the model gain halved
+       fails; model_oip3 and model_gain, every corner: figure from the
+       final run
+   * - 34
+     - The sign-off report of the layout configuration notes that density
+       rules run only on cells marked for density and that antenna rules
+       are not run, while the documents said that the cell had zero DRC
+       errors and passed the kit's DRC.
+     - low
+     - The project overview and the datasheet (section 6) say which DRC
+       rule groups ran and which did not, and why.
+     - drc of the layout configuration: figure from the final run
+   * - 36
+     - A header switch in the Q1 collector feed, driven from the enable,
+       closes within tens of ns while the bias takes 0.35 us to ramp. Even
+       with the Q1 emitter at its final value, Vce1 at 0.1 mA is 1.53 V at
+       tt, 1.73 V at ff_hot, 1.47 V at skew_hot and 1.42 V at ss_hot, so
+       only ss_cold passes. From the kit's avalanche parameters M - 1 is
+       0.032 at 2.46 V against 1/beta of 0.0012, so the Q1 base current
+       reverses into the reference node, about 9 uA at tt and 33 uA at
+       ff_hot.
+     - high
+     - The Q1 collector is held by a clamp whose level follows the bias
+       rather than the enable pin.
+     - edge_rise_q1, edge_fall_q1 and edge_clamps, every corner: figure
+       from the final run
+   * - 37
+     - Opening Rtop on the disable edge lets the Q3 base decay through Rbot
+       into about 21 pF (40 ns), while the Darlington takes 20 ns to 30 ns
+       to turn off. Q3 then sits at 1.66 V and 12.5 mA after 6 ns, and at
+       2.19 V and 1.2 mA after 22 ns. A 1.4 V rule read for every device
+       would also reject Q3 at DC at ss_cold (1.44 V to 1.51 V), which the
+       specification allows because its base is held stiff.
+     - medium
+     - The foot switch stays, and its gate drive is delayed on the disable
+       edge. Each device is rated on its own: BVceo for the devices with
+       resistive base feeds, BVcbo for Q3 with its reversed base current
+       under a fifteenth of the divider current.
+     - edge_fall_q2, edge_fall_q3 and edge_q3_base, every corner: figure
+       from the final run
+   * - 38
+     - An rsil Rc1 sized for the present drop at ss_cold is 204 ohm at
+       27 C. rsil spreads wider than rppd (+/-14 % against +/-10 %), so at
+       ss_hot it is 275 ohm, Vce1 falls to 0.46 V and the forward Vbc of
+       Q1 is about 0.36 V against 0.3 V. At ff_hot the relief is 0.21 V,
+       not 0.3 V.
+     - medium
+     - Rc1 is 192 ohm of rsil, sized for the worse of ss_cold and ss_hot,
+       which by hand takes about 0.16 V off the hot peak (near 1.32 V).
+       The Vce and the forward Vbc of Q1 are printed at every corner.
+     - vce_follower and vbc_follower, every corner: figure from the final
+       run

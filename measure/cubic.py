@@ -8,7 +8,15 @@ import numpy as np
 from measure.p1db import step_layout
 from measure.signals import MeasureError, dbm_from_peak, tone_phasor
 
-SPARE_POINTS = 1     # points beyond the number of terms, so the fit is checked
+SPARE_POINTS   = 1       # points beyond the number of terms, so the fit is checked
+
+# Largest miss of a drive level from the fitted series, as a fraction of its
+# gain. ngspice at reltol=1e-4 reads a step's fundamental to about 1e-4, while
+# the top step of the sweep is compressed by a few percent (the deck stops
+# below 0.5 dB, about 6 %). A miss of 0.1 % is ten times the reading error and
+# well under a tenth of the compression that sets a3, so a sweep that misses
+# by more is not a compression curve.
+RESIDUAL_LIMIT = 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -55,6 +63,14 @@ def fit_odd(amplitudes, gains, order=5):
     basis = np.column_stack([describing_factor(n) * amplitudes ** (n - 1) for n in orders])
     weight = 1 / np.abs(gains)
     solution, *_ = np.linalg.lstsq(basis * weight[:, None], gains * weight, rcond=None)
+
+    # Residual check
+    miss = np.abs(basis @ solution - gains) * weight
+    worst = int(np.argmax(miss))
+    if not miss[worst] <= RESIDUAL_LIMIT:
+        raise MeasureError(f"drive level {worst + 1} ({amplitudes[worst]:.6g} V) misses the "
+                           f"odd fit to order {order} by {miss[worst]:.3%} of its gain, more "
+                           f"than {RESIDUAL_LIMIT:.1%}, so the sweep is not a compression curve")
     return dict(zip(orders, solution))
 
 

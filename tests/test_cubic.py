@@ -66,9 +66,19 @@ def test_fifth_order_bend_does_not_bias_a3():
     fit_a1, fit_a3 = fitted_cubic(4.3, -4.0, a5=-60.0)
     assert fit_a3 == pytest.approx(-4.0, rel=1e-3)
 
-    # The same record fitted with the cube alone is pulled well away
-    _, cube_only = fitted_cubic(4.3, -4.0, a5=-60.0, order=3)
-    assert abs(cube_only / -4.0 - 1) > 0.1
+    # The cube alone misses the top step by about 0.13 % of its gain
+    with pytest.raises(MeasureError, match="drive level 5 .* not a compression curve"):
+        fitted_cubic(4.3, -4.0, a5=-60.0, order=3)
+
+
+def test_cubic_with_reading_noise_is_fitted():
+    # Complex noise of 1e-4 of the gain, as ngspice at reltol=1e-4 reads a step
+    amplitudes = np.array(DRIVES)
+    noise = np.random.default_rng(5).normal(0, 1e-4, (2, amplitudes.size))
+    gains = (4.3 - 0.75 * 4.0 * amplitudes ** 2) * (1 + noise[0] + 1j * noise[1])
+    a1, a3 = cubic.cubic_term(cubic.fit_odd(amplitudes, gains, 5))
+    assert a1 == pytest.approx(4.3, rel=1e-3)
+    assert a3 == pytest.approx(-4.0, rel=0.05)
 
 
 def test_double_a3_is_caught():
@@ -139,6 +149,21 @@ def test_too_few_levels_fail():
 def test_garbled_levels_fail(amplitudes, gains, message):
     with pytest.raises(MeasureError, match=message):
         cubic.fit_odd(amplitudes, gains, order=3)
+
+
+def test_alternating_sweep_fails():
+    gains = [4.3, 1.0, 4.3, 1.0, 4.3, 1.0]
+    with pytest.raises(MeasureError, match="not a compression curve"):
+        cubic.fit_odd(DRIVES, gains, 5)
+
+
+@pytest.mark.parametrize("level", [1, 4])
+def test_one_step_off_by_half_a_percent_fails(level):
+    amplitudes = np.array(DRIVES)
+    gains = 4.3 - 0.75 * 4.0 * amplitudes ** 2
+    gains[level] *= 1.005
+    with pytest.raises(MeasureError, match="not a compression curve"):
+        cubic.fit_odd(amplitudes, gains, 5)
 
 
 def test_missing_term_fails():

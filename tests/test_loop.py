@@ -175,10 +175,13 @@ def test_bad_sweep_fails(freq, value, message):
 # forward side a load Zl: T = A Zl / (Zs + Zl). One volt in series gives the
 # voltages, one ampere into the joined break gives the forward current.
 
-def break_model(freq=FREQ):
-    gain = poles(300.0, 100e3, 200e6, freq=freq)
-    source = 300e3 * np.ones(freq.size)
-    load = 5e6 / (1 + 1j * freq / 1e6)
+def break_model(freq=FREQ, gain=None, source=None, load=None):
+    if gain is None:
+        gain = poles(300.0, 100e3, 200e6, freq=freq)
+    if source is None:
+        source = 300e3 * np.ones(freq.size)
+    if load is None:
+        load = 5e6 / (1 + 1j * freq / 1e6)
     forward = 1 / (1 + gain + source / load)
     joined = 1 / (1 / load + (1 + gain) / source)
     return {"forward": forward, "return": forward - 1, "forward_current": joined / load,
@@ -203,14 +206,23 @@ def write_break(path, model, freq=FREQ):
     return write_wrdata(path, columns)
 
 
-def test_record_gives_the_figures_of_the_loop(cli, tmp_path):
-    model = break_model()
+def test_record_gives_the_figures_of_a_known_loop(cli, tmp_path):
+    # Zs of 1 kohm against Zl of 9 kohm leave T = 0.9 A, so A = 157.14 gives
+    # T = 141.43 / ((1 + j f / 10 kHz)(1 + j f / 1 MHz)), 141.43 being
+    # sqrt(2 x 10001). At 1 MHz |T| = 141.43 / (sqrt(10001) sqrt(2)) = 1 and
+    # the phase is -atan(100) - 45 deg = -134.427 deg, a margin of 45.573 deg.
+    # At the first point (1 kHz) |T| = 141.43 / sqrt(1.01), 42.968 dB.
+    model = break_model(gain=poles(157.1427, 10e3, 1e6), source=1e3 * np.ones(FREQ.size),
+                        load=9e3 * np.ones(FREQ.size))
     status, printed, _ = cli(loop.main, ["--file", write_break(tmp_path / "loop.dat", model)])
     assert status == 0
-    expected = figures(model["loop"])
-    assert list(printed) == list(expected)
-    for name, value in expected.items():
-        assert printed[name] == pytest.approx(value, abs=1e-3), name
+    assert printed == {
+        "crossover_mhz":           pytest.approx(1.0, abs=2e-4),
+        "phase_margin_deg":        pytest.approx(45.573, abs=2e-3),
+        "dc_gain_db":              pytest.approx(42.968, abs=2e-3),
+        "unity_crossings":         1.0,
+        "phase_never_reaches_180": 1.0,
+    }
 
 
 def test_zero_ratios_fail():

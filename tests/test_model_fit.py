@@ -11,6 +11,8 @@ from measure.signals import MeasureError
 
 FREQ = np.logspace(7, math.log10(40e9), 181)
 
+BOLTZMANN = 1.380649e-23      # J/K
+
 
 # ------------------------------------------------------------------------------
 # Two-pole fit
@@ -54,7 +56,9 @@ def test_garbled_record_fails(freq, level, message):
 # ------------------------------------------------------------------------------
 
 def test_three_db_noise_figure_adds_the_source_noise():
-    source = math.sqrt(model_fit.BOLTZMANN * 290 * 50)
+    # k T0 R = 1.380649e-23 x 290 x 50 = 2.0019e-19 V^2/Hz, 0.4474 nV/sqrt(Hz)
+    source = math.sqrt(BOLTZMANN * 290 * 50)
+    assert source == pytest.approx(0.44743e-9, rel=1e-4)
     density = model_fit.input_noise_density(10 * math.log10(2), 50)
     assert density == pytest.approx(source, rel=1e-9)
     assert model_fit.noise_figure_db(density, 50) == pytest.approx(10 * math.log10(2))

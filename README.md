@@ -61,7 +61,8 @@ skew_hot (slow HBTs against fast passives, hot, 2.375 V).
 | model_oip3, model OIP3 against the transistor two-tone | at most 2.0 dB | 0.89 dB | 1.42 dB | ss_cold | model | met |
 
 The project adds rows of its own to the same run. They are judged like the
-specification's, and the reported ones gate nothing.
+specification's, and the reported ones gate nothing. The table gives their
+figures from the same run.
 
 | Row | Limit | Typical | Worst | Worst at | Status |
 |-----|-------|---------|-------|----------|--------|
@@ -88,9 +89,13 @@ the project, and each must turn a passing item into a failing one.
 | cc1_via_missing | a via stack missing at Cc1 in the layout script | lvs, in the layout configuration |
 
 The drawn amplifier has a configuration of its own,
-`signoff/gain_block_layout.toml`, which ends SIGNOFF PASS: zero DRC errors,
-an LVS match of 51 devices and 6 ports, 865.5 fF of extracted wiring, and
-S21 from 11.63 dB (skew_hot) to 13.22 dB (ss_cold). The drawn area is
+`signoff/gain_block_layout.toml`, which ends SIGNOFF PASS. The drawn cell
+has no violation of the kit's main DRC rule deck, LVS matches 51 devices and
+6 ports, extraction gives 865.5 fF of wiring, and S21 runs from 11.63 dB
+(skew_hot) to 13.22 dB (ss_cold). Two DRC rule groups were not run. The
+density rules were left out because the cell is an IP block whose metal fill
+is done at chip level, and the antenna rules because the sign-off command
+does not run them. The drawn area is
 53,476 um2 (338.5 um by 158.0 um) and does not bind. The picture below is
 made by `make layout-png` from the GDS that `make layout` draws.
 
@@ -113,7 +118,7 @@ extracted netlist. The design review and its findings are in
 ## 2. Blocks
 
 Each block is one hand-written SPICE subcircuit in `circuit/`, built from
-the kit's devices only.
+the kit's devices only, as listed below.
 
 | Block | File | Function |
 |-------|------|----------|
@@ -175,6 +180,8 @@ afresh and writes what it keeps in `doc/`.
 | `make datasheet` | a whole `signoff run` of the main configuration, then the generated tables of `doc/datasheet.rst` |
 
 ## 4. Files
+
+The table gives what each folder of the project holds.
 
 | Folder | Contents |
 |--------|----------|
