@@ -24,11 +24,9 @@ SENSES = [
     ("q3",       "c3",           "npn13g2", "xcasc_b3",     2),
     ("q1r",      "xbias_c1r",    "npn13g2", "xbias_b1r",    1),
     ("q2r",      "xbias_c2r",    "npn13g2", "xbias_e1r",    1),
-    ("qk",       "xpair_c1",     "npn13g2", "xpair_k1",     1),
-    ("qp",       "xpair_k1",     "npn13g2", "xpair_p1",     1),
-    ("qkr",      "xbias_c1r",    "npn13g2", "xbias_k1r",    1),
-    ("qpr",      "xbias_k1r",    "npn13g2", "xbias_p1r",    1),
     ("base_q3",  "xcasc_b3",     "npn13g2", None,           2),
+    ("base_q1",  "xpair_b1",     "npn13g2", None,           2),
+    ("base_q1r", "xbias_b1r",    "npn13g2", None,           1),
     ("divider",  "vcc",          "rppd",    "xcasc_b3",     1),
 ]
 
@@ -36,7 +34,7 @@ SENSES = [
 VOLTAGES = {
     "v_c1": "xpair_c1", "v_b1": "xpair_b1", "v_e1": "xpair_e1", "v_c2": "c2",
     "v_e2": "xpair_e2", "v_c3": "c3", "v_c1r": "xbias_c1r", "v_e1r": "xbias_e1r",
-    "v_c2r": "xbias_c2r", "v_e2r": "xbias_e2r", "v_k1": "xpair_k1", "v_k1r": "xbias_k1r",
+    "v_c2r": "xbias_c2r", "v_e2r": "xbias_e2r",
 }
 
 DECK = """\
@@ -94,14 +92,15 @@ def add_senses(netlist, senses=SENSES):
 
 
 def edges_deck(header, netlist_file, sources):
-    currents = {("ib_q3" if name == "base_q3" else
-                 "i_divider" if name == "divider" else f"ic_{name}"): source
+    currents = {("i_divider" if name == "divider" else
+                 f"ib_{name[5:]}" if name.startswith("base_") else f"ic_{name}"): source
                 for name, source in sources.items()}
     saves = [f"i(v.xdut.{source.lower()})" for source in currents.values()]
     saves += [f"v(xdut.{net})" for net in VOLTAGES.values()]
     lets = [f"let {column} = i(v.xdut.{source.lower()})" for column, source in currents.items()]
     lets += [f"let {column} = v(xdut.{net})" for column, net in VOLTAGES.items()]
-    text = DECK.format(rise=RISE, fall=FALL, width=FALL - RISE, stop=STOP, record=RECORD,
+    text = DECK.format(rise=f"{RISE:g}", fall=f"{FALL:g}", width=f"{FALL - RISE:g}",
+                       stop=f"{STOP:g}", record=RECORD,
                        saves=" ".join(saves), lets="\n".join(lets),
                        columns=" ".join([*currents, *VOLTAGES]))
     return place_netlist(text.splitlines(), "edges.py deck", header, netlist_file)

@@ -15,10 +15,10 @@ XQ1b    c1 b1 e1 gnd    npn13G2 Nx=10
 * base stopper, about 7 ohm, damps the follower's negative input resistance
 XRs1    base b1 gnd     rsil w=2e-6 l=0.6e-6
 
-* Collector feed, 170 ohm, Vce1 near 0.9 V at tt. It holds the forward Vbc of Q1
-* under 0.3 V slow and cold and its peak Vce at compression fast and hot near
-* 1.5 V, and cannot lower both further.
-XRc1    vcc c1 gnd      rppd w=4e-6 l=2.35e-6
+* Collector feed, 192 ohm of rsil. Its drop grows with temperature and tracks
+* the falling base, so Vce1 at compression stays near 1.32 V fast and hot while
+* the forward Vbc stays under 0.3 V at ss_hot, where rsil is high and hot.
+XRc1    vcc c1 gnd      rsil w=3e-6 l=81.55e-6
 * collector bypass, 10 pF, 16 ohm damper, c1 is an AC ground so Cbc1 is not Miller multiplied
 XRd1    c1 cd1 gnd      rsil w=4e-6 l=8e-6
 XCc1    cd1 gnd         cap_cmim w=82e-6 l=82e-6

@@ -4,8 +4,9 @@
 
 .subckt feedback collector out in base gnd
 
-* feedback resistor, 270 ohm, sets gain and match together, carries no DC
-XRf     collector in gnd    rppd w=2e-6 l=1.82e-6
+* feedback resistor, 270 ohm, sets gain and match together, carries no DC.
+* 4 um wide for 3.8 mA RMS at P1dB against 1.2 mA/um.
+XRf     collector in gnd    rppd w=4e-6 l=3.9e-6
 * 5 fF across Rf, phase lead that holds mu with the Q2 emitter strap inductance
 XCf     collector in        cap_cmim w=1.8e-6 l=1.8e-6
 

@@ -347,14 +347,15 @@ arrangements were run at the five corners on the schematic.
    Q1 at most 1.28 V (ss_cold), Q1r 1.36 V (ff_hot), Q2 1.35 V (ff_hot) and
    Q3 1.78 V (ss_cold).
 
-The third arrangement is the one built (section 23). All figures are from
+The third arrangement was taken to review (entry 23). All figures are from
 exploratory schematic runs of 2026-12-23 outside the repository, whose decks
-are not kept; the final figures are those of the edge rows.
+are not kept.
 
 23. The sequenced enable and the collector clamps
 -------------------------------------------------
 
-The design as built after entry 22 has three parts.
+The design that was reviewed after entry 22 has three parts. It is not
+built yet, for the reasons in entry 26.
 
 The power switch keeps its enable inverter. Its reference shunt is now a
 weak device (sg13_hv_nmos 1 um by 0.45 um) that sinks about 0.33 mA in
@@ -382,8 +383,8 @@ less than about 3 mA its collector is held at the clamp level, so its Vce
 stays near 1.2 V. On the disable edge the bias falls over about 80 ns while
 the clamp is still armed.
 
-Rc1 is now 192 ohm of rsil (section 24), and Rf is drawn 4 um wide
-(section 25). No other block changes. DC power rises by about 0.5 mW.
+Rc1 is 192 ohm of rsil (entry 24), and Rf is drawn 4 um wide (entry 25).
+No other block changes. DC power rises by about 0.5 mW.
 
 24. Follower Vce at compression, fast and hot, again
 ----------------------------------------------------
@@ -409,3 +410,28 @@ the 1.2 mA/um of rppd. It is now drawn 4 um wide and 3.9 um long at the same
 270 ohm. Its extra plate capacitance moved S21 at skew_hot by less than
 0.01 dB on the schematic. The density rows hold every resistor that carries
 signal or bias current at P1dB against its material's rule.
+
+26. The clamp devices themselves past BVceo
+-------------------------------------------
+
+The design of entry 23 was given with the specification to a reviewer who
+had no part in it, and who ran its netlists at the five corners and eleven
+crossings (design review, section 6). Its clamp transistors fail the rule
+that they were built to enforce. Qk turns on while c1 is still near vcc, so
+it passes 0.1 mA at 2.37 V to 2.62 V on the rising edge, and on the falling
+edge Qp lets it go with c1 near 1.85 V (1.63 V to 2.09 V). Qkr fails the
+same way (1.77 V to 2.34 V). Any device that pulls c1 down through Rc1
+carries vcc less Ic x 192 ohm at 0.1 mA, about 2.48 V, so it must be a
+device rated for vcc or one whose base is held stiff. With the enable held
+low while vcc ramps, the weak shunt lets the reference charge the bases,
+and Q1 reaches 2.14 V on a 2 us ramp at tt.
+
+The fixes found are a cascode in the Qk and Qkr collectors whose base is
+the divider node b3 (judged against BVcbo like Q3), a second shunt on the
+inverted delayed enable that holds the reference low once the delay has run
+out, and a stated rule that the reference follows vcc at power-up. They add
+about twenty devices to the drawn cell. They are not built or drawn yet, so
+the amplifier keeps the enable and power switch of the signed-off design,
+and the edge rows that the clamp was to mend (edge_rise_q1, edge_fall_q1,
+edge_fall_q2, edge_rise_q1r, edge_fall_q1r) stay in the pending list with
+their extracted figures.

@@ -487,3 +487,73 @@ alone, which is not built, are left out.
        The Vce and the forward Vbc of Q1 are printed at every corner.
      - vce_follower and vbc_follower, every corner: figure from the final
        run
+
+6. Review of the sequenced enable
+---------------------------------
+
+The clamps and the sequenced enable of design notes, entry 23, were given
+with the specification to a reviewer who had no part in them, before any
+of it was built. The reviewer ran the schematic netlists of the change at
+the five corners and at eleven crossings (ss, tt and ff at -40 C and 85 C,
+both supply limits, passives skewed both ways), with enable edges, slow and
+repeated edges, supply ramps and compression. Its decks are not kept in the
+project. It found no fault in the DC bias, the power-down current, the
+start-up time, the foot switch timing (it opens 563 ns to 591 ns after the
+enable falls at the fast MOS corners), or Q1, Q2 and Q3 on the edges
+(at most 1.32 V, 1.36 V and 1.94 V). The change is not built, because of
+rows 41 and 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The clamp transistors pass BVceo on both edges at every corner and
+       crossing. Qk turns on with c1 still near vcc (2.37 V to 2.62 V at
+       0.1 mA to 1.4 mA on the rising edge) and is released with c1 near
+       1.85 V (1.63 V to 2.09 V on the falling edge). Qkr reaches 1.77 V
+       to 2.34 V.
+     - high
+     - A device that pulls c1 down through Rc1 carries vcc less Ic x 192
+       ohm, so it needs a cascode whose base is b3, judged against BVcbo.
+       Not built (design notes, entry 26).
+     - open: edge_rise_q1, edge_fall_q1, edge_rise_q1r and edge_fall_q1r
+       stay in the pending list
+   * - 42
+     - With the enable held low while vcc ramps and the reference powered,
+       the weak shunt lets the reference charge the bases. Q1 reaches
+       2.14 V (tt) to 2.33 V (skew_hot) on a 2 us ramp, and 2.58 V on a
+       200 ns ramp at ff_hot.
+     - high
+     - A second shunt on the inverted delayed enable holds the reference
+       once the delay has run out (2 us and 10 us ramps then pass), and
+       the reference must follow vcc at power-up. Not built.
+     - open, with row 41
+   * - 43
+     - Beyond +10 dBm output the Q3 base current reverses: -0.34 mA at
+       +11.9 dBm (ff_hot) and -1.26 mA at +12.4 dBm (ss_cold), against a
+       fifteenth of the divider current (60 uA to 70 uA). It is still
+       forward at +10.0 dBm (tt) and +9.5 dBm (ff_hot).
+     - medium
+     - The figure must be shown at the simulated P1dB at every corner, and
+       b3 stiffened if it fails there. No row reads it yet.
+     - open: listed in the pending list as q3_base_at_p1db
+   * - 44
+     - With fast HBTs against slow resistors at 85 C and 2.625 V, Q1r
+       reaches 1.414 V on the falling edge, because Rc1r stays rppd while
+       Rc1 is rsil.
+     - low
+     - Rc1r of rsil, or a lower replica clamp ratio. Part of the clamp
+       redesign.
+     - open, with row 41
+   * - 45
+     - A 10 us enable fall at ff_hot stops the solver with the gear method.
+     - low
+     - The edge bench uses 1 ns edges and the default method, with which
+       its runs complete at every corner.
+     - edges bench, every corner

@@ -7,6 +7,7 @@ import os
 import shutil
 import sys
 import tempfile
+from types import SimpleNamespace
 
 try:
     import klayout.db as db
@@ -38,7 +39,7 @@ DEVICES = [
     ("Q1a",     "npn13G2", "Nx=10"),
     ("Q1b",     "npn13G2", "Nx=10"),
     ("Rs1",     "rsil",    "w=2u     l=0.6u"),
-    ("Rc1",     "rppd",    "w=4u     l=2.35u"),
+    ("Rc1",     "rsil",    "w=3u     l=81.55u"),
     ("Rd1",     "rsil",    "w=4u     l=8u"),
     ("Cc1",     "cmim",    "w=82u    l=82u"),
     ("Rs1hf",   "rsil",    "w=4u     l=1u"),
@@ -65,7 +66,7 @@ DEVICES = [
     ("Cs3a",    "cmim",    "w=17.7u  l=17.7u"),
     ("Rs3b",    "rsil",    "w=4u     l=6.3u"),
     ("Cs3b",    "cmim",    "w=17.7u  l=17.7u"),
-    ("Rf",      "rppd",    "w=2u     l=1.82u"),
+    ("Rf",      "rppd",    "w=4u     l=3.9u"),
     ("Cf",      "cmim",    "w=1.8u   l=1.8u"),
     ("Cfb",     "cmim",    "w=105u   l=105u"),
     ("Rout",    "rsil",    "w=20u    l=17u"),
@@ -108,6 +109,19 @@ PITCH_HBT   = 23.35     # Nx=10 devices side by side, pSD edges abutting
 PLATE_GAP   = 1.2       # MIM to MIM inside one split capacitor
 MIM_MARGIN  = 0.6       # Metal5 around the MIM (MIM.c)
 MIM_MAX     = 5625.0    # um2 per MIM device (MIM.g)
+
+# Current density, SG13G2 Process Specification, section 2.15
+DENSITY_MA_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0}
+CUT_MA        = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 1.4}
+
+# DC currents at ff_hot, where they are highest, from the schematic's operating point
+CURRENT_MA = {
+    "c1":   4.1,     # Rc1 and the Q1 collectors
+    "c2":   19.5,    # Q2 collectors into the Q3 emitters, 3.9 mA a device
+    "c3":   19.5,    # Q3 collectors through Rout
+    "e1":   3.9,     # Q1 emitters into R1
+    "vcc":  5.5,     # on-chip supply: Rc1, divider, replica, inverter
+}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -176,10 +190,26 @@ def cuts(level, x1, y1, x2, y2):
 
 
 def stack(x1, y1, x2, y2, low, high):
+    """Metal from low to high over one box, with its cuts; returns the fewest cuts of a level."""
     for level in range(low, high + 1):
         metal(level, x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(level, x1, y1, x2, y2)
+    counts = [cuts(level, x1, y1, x2, y2) for level in range(low, high)]
+    return min(counts) if counts else 0
+
+
+def rated(net, level, width, cut_count=None, share=1.0):
+    """Fails the drawing where a strap or its cuts are too small for its share of the net's current."""
+    current = share * CURRENT_MA[net]
+    if width * DENSITY_MA_UM[level] < current:
+        raise ValueError(f"{net}: {width:.2f} um of Metal{level} carries at most "
+                         f"{width * DENSITY_MA_UM[level]:.1f} mA, not {current} mA")
+    if cut_count is not None and cut_count * CUT_MA[min(level, 5)] < current:
+        raise ValueError(f"{net}: {cut_count} cuts above Metal{level} carry less than {current} mA")
+
+
+def rated_cuts(net, cut_count):
+    if cut_count * min(CUT_MA.values()) < CURRENT_MA[net]:
+        raise ValueError(f"{net}: {cut_count} cuts carry less than {CURRENT_MA[net]} mA")
 
 
 def label(level, text, x, y):
@@ -247,6 +277,18 @@ class Mos(Part):
         self.gates = sorted(self.boxes(POLY), key=lambda box: box.left)
 
 
+def capacitor_width(name, plate_width=None):
+    plates = plate_count(name)
+    if plate_width is None:
+        plate_width = size(name, "w") / plates
+    return 2 * MIM_MARGIN + plates * plate_width + (plates - 1) * PLATE_GAP
+
+
+def capacitor_height(name, plate_width):
+    plates = plate_count(name)
+    return 2 * MIM_MARGIN + math.floor(size(name, "w") * size(name, "l") / plates / plate_width * 100) / 100
+
+
 def capacitor(name, x, y, plate_width=None):
     """Draws the plates of one cap_cmim from the lower left corner of its Metal5."""
     width, length = size(name, "w"), size(name, "l")
@@ -266,7 +308,7 @@ def capacitor(name, x, y, plate_width=None):
         for box in part.boxes(METAL[6]):
             plate_box += box
     top_plates[name] = plate_box
-    right = x + 2 * MIM_MARGIN + plates * plate_width + (plates - 1) * PLATE_GAP
+    right = x + capacitor_width(name, plate_width)
     upper = y + 2 * MIM_MARGIN + plate_length
     if plates > 1:
         # TopMetal1 across the plate gap
@@ -310,466 +352,613 @@ def gate_contact(x_center, y_bottom):
 
 
 # ------------------------------------------------------------------------------
-# Floorplan
+# Floorplan of one half
 # ------------------------------------------------------------------------------
 # Three columns: Cb3a over Cfb on the left, the transistors with Cc1 under them
-# in the core, Cb3b over Cref on the right. The output current runs straight up
-# the core: gnd strap, Re2, ballasts, Q2 row, c2 bus, Q3 pair, Rout, out.
+# in the core, Cb3b over Cref on the right. The output current runs
+# straight up the core: gnd strap, Re2, ballasts, Q2 row, c2 bus, Q3 pair,
+# Rout, out. The bias strip sits in the core beside Cc1.
 
-HEIGHT     = 158.0
+HEIGHT     = 159.2
 COLUMN_GAP = 2.0
 GAP_LEFT   = 5.0
-GAP_RIGHT  = 7.0
-CORE_WIDTH = 119.0
+GAP_RIGHT  = 4.5
+CORE_WIDTH = 124.5
+BIAS_X     = 89.0      # bias strip from the core's left edge
+RE2R_ROOM  = 1.2       # Re2r lies between Re2 and the ballasts
 
-left_plate = column_plate("Cb3a", "Cfb", HEIGHT)
-cfb = capacitor("Cfb", 0.0, 0.0, left_plate)
-cb3a = capacitor("Cb3a", 0.0, cfb.top + COLUMN_GAP, left_plate)
 
-X0 = snap(cfb.right + GAP_LEFT)
-X1 = X0 + CORE_WIDTH
-XR = X1 + GAP_RIGHT
+class Half(SimpleNamespace):
+    """Rows, columns and drawn shapes of one half."""
 
-right_plate = column_plate("Cb3b", "Cref", HEIGHT)
-cref = capacitor("Cref", XR, 0.0, right_plate)
-cb3b = capacitor("Cb3b", XR, cref.top + COLUMN_GAP, right_plate)
+    def add(self, **shapes):
+        self.__dict__.update(shapes)
 
-Y2 = HEIGHT - 39.4                          # Q2 row
-Y3 = Y2 + 15.0                              # Q3 pair
-YB = Y2 - 4.2 - size("Re2a", "l")           # ballasts, EXTBlock 0.31 under the Q2 pSD
-YR = YB - 2.45                              # Re2
-Y1 = YR - 7.35                              # Q1 row
-XC = X0 + 4.35 + 2 * PITCH_HBT + 8.325   # row centre, under the Q2c emitters
+
+def frame(x0, y0):
+    """Rows and columns of one half whose Cfb corner is at (x0, y0)."""
+    half = Half(x0=x0, y0=y0, top=y0 + HEIGHT)
+    half.left_plate = column_plate("Cb3a", "Cfb", HEIGHT)
+    half.right_plate = column_plate("Cb3b", "Cref", HEIGHT)
+    half.X0 = snap(x0 + capacitor_width("Cfb", half.left_plate) + GAP_LEFT)
+    half.X1 = half.X0 + CORE_WIDTH
+    half.XR = half.X1 + GAP_RIGHT
+    half.XC = half.X0 + 4.35 + 2 * PITCH_HBT + 8.325      # row centre, under the Q2c emitters
+    half.Y2 = half.top - 39.4                               # Q2 row
+    half.Y3 = half.Y2 + 15.0                                # Q3 pair
+    half.YB = half.Y2 - 4.2 - size("Re2a", "l")             # ballasts, EXTBlock 0.31 under the Q2 pSD
+    half.YR = half.YB - 2.45 - RE2R_ROOM                    # Re2
+    half.Y1 = half.YR - 7.35                                # Q1 row
+    half.re2r_y = half.YR + 2.1                             # Re2r, between Re2 and the ballasts
+    # Band tracks under Q1, top to bottom: b1r (Metal3), e1r and c1r (Metal2),
+    # c2r (Metal3), ref (Metal4). A track turns down to the right of every
+    # lower track on the same metal, so that none crosses another.
+    half.track_b1r = (half.Y1 - 5.2, half.Y1 - 4.4)
+    half.track_e1r = (half.Y1 - 6.3, half.Y1 - 5.7)
+    half.track_c1r = (half.Y1 - 7.4, half.Y1 - 6.8)
+    half.track_c2r = (half.Y1 - 8.6, half.Y1 - 7.8)
+    half.track_ref = (half.Y1 - 14.4, half.Y1 - 13.6)
+    # replica slots beside the devices that they copy
+    half.q1r_x = half.XC + 12.55
+    half.q2r_x = half.X0 + 4.35 + 4 * PITCH_HBT + 23.75
+    # Q2r's lines run down inside its own outline, right of its emitter plate.
+    half.lane_e1r = (half.q2r_x + 1.2, half.q2r_x + 2.0)
+    half.lane_c2r = (half.q2r_x + 2.3, half.q2r_x + 3.1)
+    # Metal4 lanes from the power switch up through the rows to the divider
+    half.lane_vcc = (half.X0 + BIAS_X + 23.5, half.X0 + BIAS_X + 26.5)
+    half.lane_foot = (half.X0 + BIAS_X + 27.5, half.X0 + BIAS_X + 29.5)
+    return half
+
 
 # ------------------------------------------------------------------------------
-# Gain stage: Q2 row, ballasts, Re2 and gnd strap
+# Darlington pair: Q2 row, ballasts, Re2, gnd strap, Q1 pair, Cc1
 # ------------------------------------------------------------------------------
 
-q2 = [Hbt(f"Q2{letter}", X0 + 4.35 + index * PITCH_HBT, Y2) for index, letter in enumerate("abcde")]
-re2 = Resistor("Re2", XC - size("Re2", "w") / 2, YR)
-ballasts = [Resistor(f"Re2{letter}", q.emitter.center().x - size("Re2a", "w") / 2, YB)
-            for q, letter in zip(q2, "abcde")]
+def darlington_pair(half):
+    X0, XC, Y1, Y2, YB, YR = half.X0, half.XC, half.Y1, half.Y2, half.YB, half.YR
 
-bus_bottom = q2[0].collector.bottom
-c2_bus = db.DBox(q2[0].collector.left, bus_bottom, q2[-1].collector.right, Y2 + 7.0)
-metal(3, c2_bus.left, c2_bus.bottom, c2_bus.right, c2_bus.top)
+    q2 = [Hbt(f"Q2{letter}", X0 + 4.35 + index * PITCH_HBT, Y2) for index, letter in enumerate("abcde")]
+    re2 = Resistor("Re2", XC - size("Re2", "w") / 2, YR)
+    ballasts = [Resistor(f"Re2{letter}", q.emitter.center().x - size("Re2a", "w") / 2, YB)
+                for q, letter in zip(q2, "abcde")]
 
-e1_bus = db.DBox(X0 + 1.0, Y2 - 2.6, q2[-1].base.right, Y2 - 1.5)
-metal(2, e1_bus.left, e1_bus.bottom, e1_bus.right, e1_bus.top)
+    # c2 bus, each side carries half the current into the Q3 emitters
+    bus_bottom = q2[0].collector.bottom
+    c2_bus = db.DBox(q2[0].collector.left, bus_bottom, q2[-1].collector.right, Y2 + 7.0)
+    metal(3, c2_bus.left, c2_bus.bottom, c2_bus.right, c2_bus.top)
+    rated("c2", 3, c2_bus.height(), share=0.5)
 
-for q, ballast in zip(q2, ballasts):
-    hbt_collector(q, Y2 + 3.0)
-    cuts(2, q.collector.left, q.collector.bottom, q.collector.right, Y2 + 3.0)
-    hbt_emitter(q)
-    metal(1, q.base.left, e1_bus.bottom, q.base.right, q.base.top)
-    cuts(1, q.base.left, e1_bus.bottom, q.base.right, e1_bus.top)
-    # ballast to emitter
-    pad = db.DBox(ballast.x - 1.0, ballast.top.bottom, ballast.x + ballast.width + 1.0, Y2 - 2.95)
-    stack(pad.left, pad.bottom, pad.right, pad.top, 1, 3)
-    metal(3, pad.left, pad.bottom, pad.right, q.emitter.top)
-    # ballast to e2
-    metal(1, ballast.x - 1.0, re2.top.bottom, ballast.x + ballast.width + 1.0, ballast.bottom.top)
+    # Q2 base line
+    e1_line = db.DBox(q2[0].base.left, Y2 - 2.6, q2[-1].base.right, Y2 - 1.5)
+    metal(2, e1_line.left, e1_line.bottom, e1_line.right, e1_line.top)
 
-e2_strip = db.DBox(re2.top.left, re2.top.bottom, re2.top.right, ballasts[0].bottom.top)
-metal(1, e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top)
-stack(e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top, 1, 2)
+    for q, ballast in zip(q2, ballasts):
+        hbt_collector(q, Y2 + 3.0)
+        cuts(2, q.collector.left, q.collector.bottom, q.collector.right, Y2 + 3.0)
+        hbt_emitter(q)
+        metal(1, q.base.left, e1_line.bottom, q.base.right, q.base.top)
+        cuts(1, q.base.left, e1_line.bottom, q.base.right, e1_line.top)
+        # ballast to emitter
+        pad = db.DBox(ballast.x - 1.0, ballast.top.bottom, ballast.x + ballast.width + 1.0, Y2 - 2.95)
+        stack(pad.left, pad.bottom, pad.right, pad.top, 1, 3)
+        metal(3, pad.left, pad.bottom, pad.right, q.emitter.top)
+        # ballast to e2
+        metal(1, ballast.x - 1.0, re2.top.bottom, ballast.x + ballast.width + 1.0, ballast.bottom.top)
 
-# The Re2 return stack skips Metal4 where the replica lanes pass down.
-gnd_strap = db.DBox(re2.bottom.left, YR - 2.2, re2.bottom.right, re2.bottom.top)
-metal(1, gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top)
-stack(gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top, 1, 3)
-replica_lane = (XC - 3.6, XC + 3.6)
-for x1, x2 in ((gnd_strap.left, replica_lane[0]), (replica_lane[1], gnd_strap.right)):
-    stack(x1, gnd_strap.bottom, x2, gnd_strap.top, 3, 5)
-gnd_m5 = db.DBox(cb3a.right - 1.0, YR - 2.85, cb3b.left + 1.0, YR + 0.65)
-metal(5, gnd_m5.left, gnd_m5.bottom, gnd_m5.right, gnd_m5.top)
-metal(5, gnd_m5.left, cfb.top + 1.0, gnd_strap.left + 2.0, gnd_m5.top)
-metal(5, gnd_strap.right - 2.0, cfb.top + 1.0, gnd_m5.right, gnd_m5.top)
+    e2_strip = db.DBox(re2.top.left, re2.top.bottom, re2.top.right, ballasts[0].bottom.top)
+    metal(1, e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top)
+    stack(e2_strip.left, e2_strip.bottom, e2_strip.right, e2_strip.top, 1, 2)
+
+    # The Re2 return stack skips Metal4 where the e1 riser passes up.
+    riser = (XC - 20.0, XC)
+    gnd_strap = db.DBox(re2.bottom.left, YR - 2.2, re2.bottom.right, re2.bottom.top)
+    metal(1, gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top)
+    stack(gnd_strap.left, gnd_strap.bottom, gnd_strap.right, gnd_strap.top, 1, 3)
+    riser_lane = (riser[0] - 1.6, riser[1] + 1.6)
+    for x1, x2 in ((gnd_strap.left, riser_lane[0]), (riser_lane[1], gnd_strap.right)):
+        stack(x1, gnd_strap.bottom, x2, gnd_strap.top, 3, 5)
+    gnd_m5 = db.DBox(half.cb3a.right - 1.0, YR - 2.85, half.cb3b.left + 1.0, YR + 0.65)
+    metal(5, gnd_m5.left, gnd_m5.bottom, gnd_m5.right, gnd_m5.top)
+    metal(5, gnd_m5.left, half.cfb.top + 1.0, gnd_strap.left + 2.0, gnd_m5.top)
+    metal(5, gnd_strap.right - 2.0, half.cfb.top + 1.0, gnd_m5.right, gnd_m5.top)
+
+    # Q1 pair and its collector feed
+    q1b = Hbt("Q1b", XC - 32.05, Y1)
+    q1a = Hbt("Q1a", q1b.x - PITCH_HBT, Y1)
+    rs1hf = Resistor("Rs1hf", XC + 3.5, Y1 + 0.2)
+    rd1 = Resistor("Rd1", XC + 17.6, Y1 - 2.3, lying=True)
+    rc1 = Resistor("Rc1", XC + 16.5, Y1 - 6.0 - 0.33 - size("Rc1", "l"))
+
+    c1_top = Y1 + 3.7
+    for q in (q1a, q1b):
+        hbt_collector(q, c1_top)
+        hbt_emitter(q)
+    c1_riser = db.DBox(rc1.x - 0.75, rc1.top.bottom, rc1.x + 3.75, rd1.bottom.bottom)
+    c1_bus = db.DBox(q1a.collector.left, q1a.collector.bottom, c1_riser.right, c1_top)
+    metal(2, c1_bus.left, c1_bus.bottom, c1_bus.right, c1_bus.top)
+    rated("c1", 2, c1_bus.height())
+    cuts(1, rs1hf.top.left, rs1hf.top.bottom, rs1hf.top.right, rs1hf.top.top + 0.3)
+    metal(1, rs1hf.top.left, rs1hf.top.bottom, rs1hf.top.right, rs1hf.top.top + 0.3)
+    c1_pad = db.DBox(rd1.bottom.left - 1.0, rd1.bottom.bottom, rd1.bottom.right, rd1.bottom.top)
+    metal(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
+    metal(2, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_top)
+    cuts(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
+
+    # Rc1 runs down under Cc1. Its feed rises on Metal1 across the replica
+    # tracks and turns to Metal2 above them.
+    metal(1, c1_riser.left, c1_riser.bottom, c1_riser.right, c1_riser.top)
+    rated("c1", 1, c1_riser.width())
+    riser_cuts = cuts(1, c1_riser.left, half.track_b1r[0], c1_riser.right, c1_riser.top)
+    metal(2, c1_riser.left, half.track_b1r[0], c1_riser.right, c1_top)
+    rated("c1", 2, c1_riser.width(), riser_cuts)
+
+    # c1 snubber over Q1b
+    cs1hf = capacitor("Cs1hf", XC - 26.2, Y1 - 10.7)
+    s1_pad = db.DBox(rs1hf.bottom.left, rs1hf.bottom.bottom - 1.6, rs1hf.bottom.right, rs1hf.bottom.top)
+    stack(s1_pad.left, s1_pad.bottom, s1_pad.right, s1_pad.top, 1, 6)
+    shape(METAL[6], top_plates["Cs1hf"].right - 2.0, s1_pad.bottom, s1_pad.right, s1_pad.top)
+
+    # The TopMetal1 gnd bar is parted around the Cs1hf top plate.
+    keep_out = (top_plates["Cs1hf"].left - 1.7, top_plates["Cs1hf"].right + 1.7)
+    for x1, x2 in ((gnd_strap.left, keep_out[0]), (keep_out[1], gnd_strap.right)):
+        stack(x1, gnd_m5.bottom, x2, gnd_m5.top, 5, 6)
+    label(6, "gnd", keep_out[1] + 1.0, (gnd_m5.bottom + gnd_m5.top) / 2)
+
+    # The Q1 emitters feed a Metal4 strip over the pair, which turns up as a
+    # 20 um riser into a Metal4 sheet over the ballasts and Q2 bases, fed from
+    # its centre. The sheet lands on the base line between the ballast straps
+    # and stops short of the vcc lane.
+    metal(3, q1a.emitter.left, q1a.emitter.bottom, riser[1], q1a.emitter.top)
+    cuts(3, q1b.emitter.right + 0.3, q1a.emitter.bottom, riser[1], q1a.emitter.top)
+    e1_strip = db.DBox(q1a.emitter.left, Y1 - 2.7, riser[0], c1_top)
+    metal(4, e1_strip.left, e1_strip.bottom, e1_strip.right, e1_strip.top)
+    for q in (q1a, q1b):
+        cuts(3, q.emitter.left, q.emitter.bottom, q.emitter.right, q.emitter.top)
+    e1_sheet = db.DBox(e1_line.left, YB - 0.5, half.lane_vcc[0] - 0.7, Y2 + 0.6)
+    metal(4, riser[0], q1a.emitter.bottom, riser[1], e1_sheet.bottom)
+    metal(4, e1_sheet.left, e1_sheet.bottom, e1_sheet.right, e1_sheet.top)
+    straps = [q.emitter.center().x for q in q2]
+    gaps = [(e1_line.left, straps[0] - 2.9)]
+    gaps += [(left + 2.9, right - 2.9) for left, right in zip(straps, straps[1:])]
+    for x1, x2 in gaps:
+        middle_x = (x1 + x2) / 2
+        width = min(x2 - x1, 8.0)
+        stack(middle_x - width / 2, e1_line.bottom, middle_x + width / 2, e1_line.top, 2, 4)
+
+    # Q1 bases, strapped from the middle of the pair through Rs1
+    middle = (q1a.base.right + q1b.base.left) / 2
+    rs1 = Resistor("Rs1", middle - size("Rs1", "w") / 2, Y1 - 4.8)
+    base_bar = db.DBox(q1a.base.left, Y1 - 2.7, q1b.base.right, q1a.base.top)
+    metal(1, base_bar.left, base_bar.bottom, base_bar.right, base_bar.top)
+    metal(1, rs1.x, rs1.top.bottom, rs1.x + rs1.width, base_bar.bottom)
+    base_drop = db.DBox(middle - 1.5, Y1 - 10.0, middle + 1.5, Y1 - 5.2)
+    stack(base_drop.left, base_drop.bottom, base_drop.right, base_drop.top, 1, 6)
+    metal(1, rs1.x, base_drop.top, rs1.x + rs1.width, rs1.bottom.top)
+
+    # R1 pull-down
+    r1 = Resistor("R1", XC - 20.8, Y1 - 7.8)
+    stack(r1.top.left, r1.top.bottom, r1.top.right, r1.top.top + 0.85, 1, 3)
+    metal(3, r1.top.left, r1.top.bottom, r1.top.right, q1b.emitter.top)
+    rated("e1", 3, r1.top.width())
+    gnd_r1 = db.DBox(r1.bottom.left, r1.bottom.bottom - 1.2, r1.bottom.right, r1.bottom.top)
+    stack(gnd_r1.left, gnd_r1.bottom, gnd_r1.right, gnd_r1.top, 1, 5)
+
+    cc1 = capacitor("Cc1", X0 + 3.0, half.y0 + 0.8)
+    metal(5, gnd_r1.left, cc1.top - 1.0, gnd_r1.right, gnd_r1.top)
+
+    # cd1 strap to Cc1
+    cd1_drop = db.DBox(rd1.top.left, rd1.top.bottom, rd1.top.left + 1.93, rd1.top.top)
+    stack(cd1_drop.left, cd1_drop.bottom, cd1_drop.right, cd1_drop.top, 1, 6)
+    cd1_plate = top_plates["Cc1"]
+    shape(METAL[6], cd1_plate.right - 6.0, cd1_plate.top - 1.0, cd1_plate.right, cd1_drop.top)
+
+    # Cc1 return
+    metal(5, cs1hf.left, cc1.top - 1.0, cs1hf.right, cs1hf.bottom + 1.0)
+    metal(5, XC + 30.0, cc1.top - 2.0, XC + 36.0, gnd_m5.bottom + 1.0)
+
+    # Rc1 supply end, for the vcc branch of the bias strip
+    vcc_rc1 = db.DBox(rc1.x, rc1.bottom.bottom - 1.3, rc1.x + rc1.width, rc1.bottom.top)
+    metal(1, vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top)
+    rated_cuts("c1", stack(vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top, 1, 4))
+
+    half.add(q2=q2, re2=re2, ballasts=ballasts, c2_bus=c2_bus, e1_line=e1_line, riser=riser,
+             gnd_strap=gnd_strap, gnd_m5=gnd_m5, q1a=q1a, q1b=q1b, rs1=rs1, base_bar=base_bar,
+             base_drop=base_drop, cc1=cc1, rc1=rc1, vcc_rc1=vcc_rc1, rd1=rd1, cs1hf=cs1hf,
+             e2_strip=e2_strip, e1_sheet=e1_sheet)
+
 
 # ------------------------------------------------------------------------------
 # Cascode: Q3 pair, c2 feed, Cb3 straps and divider
 # ------------------------------------------------------------------------------
 
-q3a = Hbt("Q3a", XC - PITCH_HBT / 2 - 8.325, Y3)
-q3b = Hbt("Q3b", XC + PITCH_HBT / 2 - 8.325, Y3)
-lane = (XC - 3.2, XC + 3.2)      # kept free of Metal3 above Q2r
-for q in (q3a, q3b):
-    hbt_collector(q, Y3 + 4.93)
-    hbt_emitter(q)
-metal(3, q3a.emitter.left, bus_bottom, lane[0], q3a.emitter.top)
-metal(3, lane[1], bus_bottom, q3b.emitter.right, q3b.emitter.top)
-metal(2, q3a.collector.left - 5.0, q3a.collector.bottom, q3b.collector.right, Y3 + 4.93)
+def cascode(half):
+    XC, Y3 = half.XC, half.Y3
+    cb3a, cb3b = half.cb3a, half.cb3b
 
-b3_bar = db.DBox(q3a.bbox.left - 3.0, q3a.base.bottom, q3b.bbox.right + 3.0, q3a.base.top)
-metal(1, b3_bar.left, b3_bar.bottom, b3_bar.right, b3_bar.top)
+    q3a = Hbt("Q3a", XC - PITCH_HBT / 2 - 8.325, Y3)
+    q3b = Hbt("Q3b", XC + PITCH_HBT / 2 - 8.325, Y3)
+    for q in (q3a, q3b):
+        hbt_collector(q, Y3 + 4.93)
+        hbt_emitter(q)
+    # The c2 sheet is split at the row centre, where a joined sheet would be
+    # wide metal against the Q2c emitter (M3.f).
+    lane = (XC - 3.2, XC + 3.2)
+    metal(3, q3a.emitter.left, half.c2_bus.bottom, lane[0], q3a.emitter.top)
+    metal(3, lane[1], half.c2_bus.bottom, q3b.emitter.right, q3b.emitter.top)
+    metal(2, q3a.collector.left - 5.0, q3a.collector.bottom, q3b.collector.right, Y3 + 4.93)
 
-drop_a = db.DBox(q3a.bbox.left - 3.0, Y3 - 2.5, q3a.bbox.left - 0.4, Y3 + 0.2)
-drop_b = db.DBox(q3b.bbox.right + 0.4, Y3 - 2.5, q3b.bbox.right + 3.0, Y3 + 0.2)
-b3_width = 8.0
-metal(1, drop_a.left, drop_a.bottom, q3a.base.left + 0.3, q3a.base.top)
-metal(1, q3b.base.right - 0.3, drop_b.bottom, drop_b.right, q3b.base.top)
-for drop, plate_edge in ((drop_a, cb3a.right - 1.0), (drop_b, cb3b.left + 1.0)):
-    stack(drop.left, drop.bottom, drop.right, drop.top, 1, 6)
-    x1, x2 = sorted((plate_edge, drop.center().x))
-    shape(METAL[6], min(x1, drop.left), Y3 - 5.0, max(x2, drop.right), Y3 - 5.0 + b3_width)
+    # The b3 bar widens the Q3 base strips downwards, inside the devices.
+    b3_bar = db.DBox(q3a.bbox.left - 3.0, Y3 - 2.7, q3b.bbox.right + 3.0, q3a.base.top)
+    metal(1, b3_bar.left, b3_bar.bottom, b3_bar.right, b3_bar.top)
 
-rs3b = Resistor("Rs3b", drop_b.right + 1.0, Y3 - 1.6)
-rbot = Resistor("Rbot", drop_b.right + 7.0, Y3 - 1.8)
-rtop = Resistor("Rtop", drop_b.right + 11.0, Y3 - 1.8)
-metal(1, drop_b.left, rbot.bottom.bottom, rtop.bottom.right, rs3b.bottom.top)
+    drop_a = db.DBox(q3a.bbox.left - 3.0, Y3 - 2.5, q3a.bbox.left - 0.4, Y3 + 0.2)
+    drop_b = db.DBox(q3b.bbox.right + 0.4, Y3 - 2.5, q3b.bbox.right + 3.0, Y3 + 0.2)
+    b3_strap = (Y3 - 13.0, Y3 + 3.0)
+    metal(1, drop_a.left, drop_a.bottom, q3a.base.left + 0.3, q3a.base.top)
+    metal(1, q3b.base.right - 0.3, drop_b.bottom, drop_b.right, q3b.base.top)
+    # A third drop between the pair feeds both base strips from their inner
+    # ends, and one TopMetal1 bar joins the three drops and both Cb3 plates.
+    drop_c = db.DBox(XC - 2.0, b3_bar.bottom, XC + 2.0, Y3 + 0.2)
+    for drop in (drop_a, drop_b, drop_c):
+        stack(drop.left, drop.bottom, drop.right, drop.top, 1, 6)
+    shape(METAL[6], cb3a.right - 1.0, b3_strap[0], cb3b.left + 1.0, b3_strap[1])
 
-# b3 dampers
-cs3b = capacitor("Cs3b", rs3b.x + rs3b.width + 0.6, HEIGHT - 19.2)
-s3b_pad = db.DBox(rs3b.top.left, rs3b.top.bottom, rs3b.top.right, rs3b.top.top + 1.6)
-stack(s3b_pad.left, s3b_pad.bottom, s3b_pad.right, s3b_pad.top, 1, 6)
-shape(METAL[6], s3b_pad.left, s3b_pad.bottom, top_plates["Cs3b"].left + 2.0, s3b_pad.top)
-rs3a = Resistor("Rs3a", drop_a.left - 9.1, b3_bar.bottom + 0.16)
-metal(1, rs3a.x, b3_bar.bottom, b3_bar.left, b3_bar.top)
+    rs3b = Resistor("Rs3b", drop_b.right + 1.0, Y3 - 1.6)
+    rbot = Resistor("Rbot", drop_b.right + 7.0, Y3 - 1.8)
+    rtop = Resistor("Rtop", drop_b.right + 11.0, Y3 - 1.8)
+    metal(1, drop_b.left, rbot.bottom.bottom, rtop.bottom.right, rs3b.bottom.top)
 
-# ------------------------------------------------------------------------------
-# Output: Rout, Rf, output damper
-# ------------------------------------------------------------------------------
+    # b3 dampers
+    cs3b = capacitor("Cs3b", rs3b.x + rs3b.width + 0.6, half.top - 19.2)
+    s3b_pad = db.DBox(rs3b.top.left, rs3b.top.bottom, rs3b.top.right, rs3b.top.top + 1.6)
+    stack(s3b_pad.left, s3b_pad.bottom, s3b_pad.right, s3b_pad.top, 1, 6)
+    shape(METAL[6], s3b_pad.left, s3b_pad.bottom, top_plates["Cs3b"].left + 2.0, s3b_pad.top)
+    rs3a = Resistor("Rs3a", drop_a.left - 9.1, q3a.base.bottom + 0.16)
+    metal(1, rs3a.x, q3a.base.bottom, b3_bar.left, q3a.base.top)
+    cs3a = capacitor("Cs3a", XC - 31.0, half.top - 19.2)
+    s3a_pad = db.DBox(rs3a.top.left, rs3a.top.bottom, rs3a.top.right, rs3a.top.top + 1.7)
+    stack(s3a_pad.left, s3a_pad.bottom, s3a_pad.right, s3a_pad.top, 1, 6)
+    shape(METAL[6], s3a_pad.left, s3a_pad.bottom, top_plates["Cs3a"].left + 2.0, s3a_pad.top)
 
-rout = Resistor("Rout", XC - 10.0, Y3 + 5.0)
-pad = db.DBox(rout.bottom.left, rout.bottom.bottom - 1.0, rout.bottom.right, rout.bottom.top)
-metal(1, pad.left, pad.bottom, pad.right, pad.top)
-metal(2, pad.left, q3a.collector.bottom, pad.right, pad.top)
-cuts(1, pad.left, pad.bottom, pad.right, pad.top)
-out_pad = db.DBox(rout.top.left, rout.top.bottom, rout.top.right, rout.top.top + 1.5)
-stack(out_pad.left, out_pad.bottom, out_pad.right, out_pad.top, 1, 5)
-# The output current needs over 50 TopVia1, so Metal5 and TopMetal1 reach
-# down over Rout.
-stack(out_pad.left, out_pad.top - 5.5, out_pad.right, out_pad.top, 5, 6)
-label(6, "out", XC, out_pad.center().y)
+    half.add(q3a=q3a, q3b=q3b, b3_bar=b3_bar, b3_strap=b3_strap, drop_a=drop_a, drop_b=drop_b,
+             rs3a=rs3a, rs3b=rs3b, rbot=rbot, rtop=rtop, cs3a=cs3a, cs3b=cs3b)
 
-# Rf and Cf
-rf = Resistor("Rf", rout.x + rout.width + 1.0, Y3 + 5.9)
-metal(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
-metal(2, rf.bottom.left, q3b.collector.bottom, rf.bottom.right, rf.bottom.top)
-cuts(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
-in_pad = db.DBox(rf.top.left, rf.top.bottom, rf.top.right, rf.top.top + 1.0)
-stack(in_pad.left, in_pad.bottom, in_pad.right, in_pad.top, 1, 4)
-in_route = db.DBox(cfb.right + 1.0, Y3 + 9.7, rf.x + 9.4, Y3 + 10.9)
-metal(4, in_route.left, in_route.bottom, in_route.right, in_route.top)
-metal(4, in_pad.left, in_pad.bottom, in_pad.right, in_route.top)
-
-c3_drop = db.DBox(rf.x + 3.0, Y3 + 6.0, rf.x + 6.5, Y3 + 8.4)
-metal(2, c3_drop.left, q3b.collector.bottom, c3_drop.right, c3_drop.top)
-stack(c3_drop.left, c3_drop.bottom, c3_drop.right, c3_drop.top, 2, 6)
-cf = capacitor("Cf", c3_drop.right + 0.5, Y3 + 7.9)
-shape(METAL[6], c3_drop.left, c3_drop.bottom, top_plates["Cf"].right, top_plates["Cf"].top)
-metal(4, in_route.right - 1.0, in_route.bottom, cf.right, in_route.top)
-cuts(4, cf.left, in_route.bottom, cf.right, in_route.top)
-
-cso = capacitor("Cso", out_pad.right + 6.0, HEIGHT - 12.5)
-rso = Resistor("Rso", out_pad.right + 3.0, rout.top.bottom - 2.5)
-metal(2, out_pad.right - 1.0, rso.top.bottom, rso.top.right, out_pad.top)
-cuts(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
-metal(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
-so_pad = db.DBox(rso.bottom.left - 0.6, rso.bottom.bottom - 1.4, rso.bottom.right + 0.6, rso.bottom.top)
-stack(so_pad.left, so_pad.bottom, so_pad.right, so_pad.top, 1, 6)
-shape(METAL[6], so_pad.left, so_pad.bottom, cso.left + 2.0, so_pad.top)
-metal(5, cso.left, cso.bottom, cb3b.left + 1.0, cso.top)
 
 # ------------------------------------------------------------------------------
-# Input: in trunk, input damper, Cfb
+# Feedback: Rout, Rf, Cf, port dampers, Cfb and the base route
 # ------------------------------------------------------------------------------
 
-in_lane = db.DBox(cfb.right + 1.0, cfb.top - 12.0, cfb.right + 3.0, in_route.top)
-metal(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.top)
-metal(5, cfb.right - 1.0, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
-cuts(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
-label(5, "in", MIM_MARGIN / 2, cfb.center().y)
+def feedback(half):
+    X0, XC, Y1, Y3 = half.X0, half.XC, half.Y1, half.Y3
+    cfb, cb3a, cb3b = half.cfb, half.cb3a, half.cb3b
+    q3a, q3b = half.q3a, half.q3b
 
-csi = capacitor("Csi", X0 + 1.0, HEIGHT - 11.8)
-rsi = Resistor("Rsi", csi.right + 1.5, in_route.top + 1.25)
-si_pad = db.DBox(rsi.top.left - 0.6, rsi.top.bottom, rsi.top.right + 0.6, rsi.top.top + 1.4)
-stack(si_pad.left, si_pad.bottom, si_pad.right, si_pad.top, 1, 6)
-shape(METAL[6], csi.right - 2.0, si_pad.bottom, si_pad.right, si_pad.top)
-stack(rsi.bottom.left, rsi.bottom.bottom - 1.0, rsi.bottom.right, rsi.bottom.top, 1, 4)
-metal(4, rsi.bottom.left, in_route.bottom, rsi.bottom.right, rsi.bottom.top)
-metal(5, cb3a.right - 1.0, csi.bottom, csi.left + 1.0, csi.top)
+    rout = Resistor("Rout", XC - 10.0, Y3 + 5.0)
+    pad = db.DBox(rout.bottom.left, rout.bottom.bottom - 1.0, rout.bottom.right, rout.bottom.top)
+    metal(1, pad.left, pad.bottom, pad.right, pad.top)
+    metal(2, pad.left, q3a.collector.bottom, pad.right, pad.top)
+    rated("c3", 2, pad.width(), cuts(1, pad.left, pad.bottom, pad.right, pad.top))
+    out_pad = db.DBox(rout.top.left, rout.top.bottom, rout.top.right, rout.top.top + 1.5)
+    stack(out_pad.left, out_pad.bottom, out_pad.right, out_pad.top, 1, 5)
+    # The output current needs over 50 TopVia1, so Metal5 and TopMetal1 reach
+    # down over Rout.
+    stack(out_pad.left, out_pad.top - 5.5, out_pad.right, out_pad.top, 5, 6)
+    label(6, "out", XC, out_pad.center().y)
 
-cs3a = capacitor("Cs3a", rout.x - 21.0, HEIGHT - 19.2)
-s3a_pad = db.DBox(rs3a.top.left, rs3a.top.bottom, rs3a.top.right, rs3a.top.top + 1.7)
-stack(s3a_pad.left, s3a_pad.bottom, s3a_pad.right, s3a_pad.top, 1, 6)
-shape(METAL[6], s3a_pad.left, s3a_pad.bottom, top_plates["Cs3a"].left + 2.0, s3a_pad.top)
-metal(5, csi.right - 1.0, si_pad.top + 0.9, cs3a.left + 1.0, csi.top)
+    # Rf and Cf
+    rf = Resistor("Rf", rout.x + rout.width + 1.0, Y3 + 5.9)
+    metal(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
+    metal(2, rf.bottom.left, q3b.collector.bottom, rf.bottom.right, rf.bottom.top)
+    cuts(1, rf.bottom.left, rf.bottom.bottom - 1.0, rf.bottom.right, rf.bottom.top)
+    in_pad = db.DBox(rf.top.left, rf.top.bottom, rf.top.right, rf.top.top + 1.0)
+    stack(in_pad.left, in_pad.bottom, in_pad.right, in_pad.top, 1, 4)
+    in_route = db.DBox(cfb.right + 1.0, Y3 + 9.7, rf.x + rf.width + 7.4, Y3 + 10.9)
+    metal(4, in_route.left, in_route.bottom, in_route.right, in_route.top)
+    metal(4, in_pad.left, in_pad.bottom, in_pad.right, in_route.top)
 
-# ------------------------------------------------------------------------------
-# Follower: Q1 pair, base stopper, collector feed and bypass
-# ------------------------------------------------------------------------------
+    c3_drop = db.DBox(rf.x + rf.width + 1.0, Y3 + 6.0, rf.x + rf.width + 4.5, Y3 + 8.4)
+    metal(2, c3_drop.left, q3b.collector.bottom, c3_drop.right, c3_drop.top)
+    stack(c3_drop.left, c3_drop.bottom, c3_drop.right, c3_drop.top, 2, 6)
+    cf = capacitor("Cf", c3_drop.right + 0.5, Y3 + 7.9)
+    shape(METAL[6], c3_drop.left, c3_drop.bottom, top_plates["Cf"].right, top_plates["Cf"].top)
+    metal(4, in_route.right - 1.0, in_route.bottom, cf.right, in_route.top)
+    cuts(4, cf.left, in_route.bottom, cf.right, in_route.top)
 
-q1r = Hbt("Q1r", XC - 2.0, Y1)
-q1b = Hbt("Q1b", q1r.x - 23.75, Y1)
-q1a = Hbt("Q1a", q1b.x - PITCH_HBT, Y1)
-rs1hf = Resistor("Rs1hf", XC + 4.6, Y1 + 0.2)
-rc1 = Resistor("Rc1", XC + 10.6, Y1 - 0.6)
-rd1 = Resistor("Rd1", XC + 17.6, Y1 - 2.3, lying=True)
+    cso = capacitor("Cso", out_pad.right + 6.0, half.top - 12.5)
+    rso = Resistor("Rso", out_pad.right + 3.0, rout.top.bottom - 2.5)
+    metal(2, out_pad.right - 1.0, rso.top.bottom, rso.top.right, out_pad.top)
+    cuts(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
+    metal(1, rso.top.left, rso.top.bottom, rso.top.right, rso.top.top + 0.6)
+    so_pad = db.DBox(rso.bottom.left - 0.6, rso.bottom.bottom - 1.4, rso.bottom.right + 0.6, rso.bottom.top)
+    stack(so_pad.left, so_pad.bottom, so_pad.right, so_pad.top, 1, 6)
+    shape(METAL[6], so_pad.left, so_pad.bottom, cso.left + 2.0, so_pad.top)
+    metal(5, cso.left, cso.bottom, cb3b.left + 1.0, cso.top)
 
-C1_TOP = Y1 + 3.7
-for q in (q1a, q1b):
-    hbt_collector(q, C1_TOP)
-    hbt_emitter(q)
-metal(2, q1a.collector.left, q1a.collector.bottom, rd1.bottom.right, C1_TOP)
-for head in (rs1hf.top, rc1.top):
-    cuts(1, head.left, head.bottom, head.right, head.top + 0.3)
-    metal(1, head.left, head.bottom, head.right, head.top + 0.3)
-c1_pad = db.DBox(rd1.bottom.left - 1.0, rd1.bottom.bottom, rd1.bottom.right, rd1.bottom.top)
-metal(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
-metal(2, c1_pad.left, c1_pad.bottom, c1_pad.right, C1_TOP)
-cuts(1, c1_pad.left, c1_pad.bottom, c1_pad.right, c1_pad.top)
+    # in trunk to the Cfb bottom plate
+    in_lane = db.DBox(cfb.right + 1.0, cfb.top - 12.0, cfb.right + 3.0, in_route.top)
+    metal(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.top)
+    metal(5, cfb.right - 1.0, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
+    cuts(4, in_lane.left, in_lane.bottom, in_lane.right, in_lane.bottom + 9.0)
+    label(5, "in", cfb.left + MIM_MARGIN / 2, cfb.center().y)
 
-# c1 snubber over Q1b
-cs1hf = capacitor("Cs1hf", XC - 28.2, Y1 - 10.7)
-s1_pad = db.DBox(rs1hf.bottom.left, rs1hf.bottom.bottom - 1.6, rs1hf.bottom.right, rs1hf.bottom.top)
-stack(s1_pad.left, s1_pad.bottom, s1_pad.right, s1_pad.top, 1, 6)
-shape(METAL[6], top_plates["Cs1hf"].right - 2.0, s1_pad.bottom, s1_pad.right, s1_pad.top)
+    # input damper
+    csi = capacitor("Csi", X0 + 1.0, half.top - 11.8)
+    rsi = Resistor("Rsi", csi.right + 1.5, in_route.top + 1.25)
+    si_pad = db.DBox(rsi.top.left - 0.6, rsi.top.bottom, rsi.top.right + 0.6, rsi.top.top + 1.4)
+    stack(si_pad.left, si_pad.bottom, si_pad.right, si_pad.top, 1, 6)
+    shape(METAL[6], csi.right - 2.0, si_pad.bottom, si_pad.right, si_pad.top)
+    stack(rsi.bottom.left, rsi.bottom.bottom - 1.0, rsi.bottom.right, rsi.bottom.top, 1, 4)
+    metal(4, rsi.bottom.left, in_route.bottom, rsi.bottom.right, rsi.bottom.top)
+    metal(5, cb3a.right - 1.0, csi.bottom, csi.left + 1.0, csi.top)
 
-# The TopMetal1 gnd bar is parted around the Cs1hf top plate.
-keep_out = (top_plates["Cs1hf"].left - 1.7, top_plates["Cs1hf"].right + 1.7)
-for x1, x2 in ((gnd_strap.left, keep_out[0]), (keep_out[1], gnd_strap.right)):
-    stack(x1, gnd_m5.bottom, x2, gnd_m5.top, 5, 6)
-label(6, "gnd", keep_out[1] + 1.0, (gnd_m5.bottom + gnd_m5.top) / 2)
+    metal(5, csi.right - 1.0, si_pad.top + 0.9, half.cs3a.left + 1.0, csi.top)
 
-# e1 strap and riser
-metal(3, X0 + 1.0, q1a.emitter.bottom, q1b.emitter.right, q1a.emitter.top)
-metal(3, X0 + 1.0, q1a.emitter.bottom, X0 + 4.0, e1_bus.top)
-cuts(2, X0 + 1.0, e1_bus.bottom, X0 + 4.0, e1_bus.top)
+    # Base route: TopMetal1 from the Cfb top plate to the drop under Rs1, as tall
+    # as the Cc1 plate and the gnd bar allow, with a second drop at the core's
+    # edge for Rb. It joins the Cfb plate below the Cb3a plate.
+    base_drop = half.base_drop
+    base_route = db.DBox(X0 - 4.0, Y1 - 14.3, base_drop.right, Y1 + 2.8)
+    shape(METAL[6], base_route.left, base_route.bottom, base_route.right, base_route.top)
+    shape(METAL[6], cfb.right - 2.0, base_route.bottom, base_route.left + 1.0, cb3a.bottom - 1.0)
+    rb_drop = db.DBox(X0 + 0.5, base_drop.bottom, X0 + 3.5, base_drop.top)
+    stack(rb_drop.left, rb_drop.bottom, rb_drop.right, rb_drop.top, 1, 6)
 
-# b1 and base
-rs1 = Resistor("Rs1", X0 + 1.5, Y1 - 4.2)
-metal(1, rs1.x, rs1.top.bottom, rs1.x + rs1.width, Y1 - 2.7)
-metal(1, rs1.x, Y1 - 2.7, q1b.base.right, q1a.base.top)
-base_drop = db.DBox(X0 + 0.5, Y1 - 8.6, X0 + 3.5, Y1 - 5.7)
-stack(base_drop.left, base_drop.bottom, base_drop.right, base_drop.top, 1, 6)
-metal(1, rs1.x, base_drop.top, rs1.x + rs1.width, rs1.bottom.top)
-shape(METAL[6], cfb.right - 2.0, base_drop.bottom, base_drop.right, base_drop.top)
-rb = Resistor("Rb", X0 + 6.5, Y1 - 13.4)
-metal(1, base_drop.right - 0.5, rb.top.bottom, rb.top.right, rb.top.top)
+    half.add(rout=rout, rf=rf, in_route=in_route, rb_drop=rb_drop, cf=cf, c3_drop=c3_drop,
+             base_route=base_route)
 
-# R1 pull-down
-r1 = Resistor("R1", XC - 14.5, Y1 - 7.8)
-stack(r1.top.left, r1.top.bottom, r1.top.right, r1.top.top + 0.85, 1, 3)
-metal(3, r1.top.left, r1.top.bottom, r1.top.right, q1b.emitter.top)
-gnd_r1 = db.DBox(r1.bottom.left, r1.bottom.bottom - 1.2, r1.bottom.right, r1.bottom.top)
-stack(gnd_r1.left, gnd_r1.bottom, gnd_r1.right, gnd_r1.top, 1, 5)
-
-cc1 = capacitor("Cc1", X0 + 3.0, 0.8)
-metal(5, gnd_r1.left, cc1.top - 1.0, gnd_r1.right, gnd_r1.top)
-
-# cd1 strap to Cc1
-cd1_drop = db.DBox(rd1.top.left, rd1.top.bottom, rd1.top.left + 1.93, rd1.top.top)
-stack(cd1_drop.left, cd1_drop.bottom, cd1_drop.right, cd1_drop.top, 1, 6)
-cd1_plate = top_plates["Cc1"]
-shape(METAL[6], cd1_plate.right - 6.0, cd1_plate.top - 1.0, cd1_plate.right, cd1_drop.top)
-
-# Cc1 return
-metal(5, cs1hf.left, cc1.top - 1.0, cs1hf.right, cs1hf.bottom + 1.0)
-metal(5, XC + 30.0, cc1.top - 2.0, XC + 36.0, gnd_m5.bottom + 1.0)
 
 # ------------------------------------------------------------------------------
-# Replica: Q2r above Q2c, Q1r beside Q1, lines to the bias strip
+# Signal path of one half
 # ------------------------------------------------------------------------------
 
-q2r = Hbt("Q2r", XC, Y2 + 7.5)
-riser_top = Y2 + 11.0
-riser_e1r = (XC - 2.85, XC - 1.2)
-riser_c2r = (XC + 1.2, XC + 2.85)
+def signal_path(x0, y0):
+    """Darlington pair, cascode and feedback of one half, Cfb's lower left corner at (x0, y0)."""
+    half = frame(x0, y0)
 
-# e1r riser and lane
-metal(1, riser_e1r[0], q2r.base.bottom, q2r.base.left, q2r.base.top)
-metal(1, riser_e1r[0], q2r.base.bottom, riser_e1r[1], riser_top)
-stack(riser_e1r[0], riser_top - 1.8, riser_e1r[1], riser_top, 1, 4)
-metal(4, riser_e1r[0], q1r.emitter.bottom, riser_e1r[1], riser_top)
-stack(riser_e1r[0], q1r.emitter.bottom, riser_e1r[1], q1r.emitter.top, 2, 4)
+    half.cfb = capacitor("Cfb", x0, y0, half.left_plate)
+    half.cb3a = capacitor("Cb3a", x0, half.cfb.top + COLUMN_GAP, half.left_plate)
+    # Cb3b tops the right column over the bias strip's Cref.
+    cb3b_y = y0 + capacitor_height("Cref", half.right_plate) + COLUMN_GAP
+    half.cb3b = capacitor("Cb3b", half.XR, cb3b_y, half.right_plate)
 
-# c2r riser
-metal(1, q2r.collector.right, q2r.collector.bottom, riser_c2r[1], q2r.collector.top)
-metal(1, riser_c2r[0], q2r.collector.bottom, riser_c2r[1], riser_top)
-stack(riser_c2r[0], riser_top - 1.8, riser_c2r[1], riser_top, 1, 4)
+    darlington_pair(half)
+    cascode(half)
+    feedback(half)
+    return half
 
-# e2r to Re2r
-re2r = Resistor("Re2r", X1 + 4.5, q2r.y - 122.7)
-metal(2, q2r.emitter.right, q2r.y - 0.5, re2r.top.right + 0.3, q2r.y + 0.5)
-metal(1, re2r.top.left, re2r.top.bottom, re2r.top.right, re2r.top.top + 0.3)
-cuts(1, re2r.top.left, re2r.top.bottom, re2r.top.right, re2r.top.top + 0.3)
-stack(re2r.bottom.left - 0.2, re2r.bottom.bottom - 0.9, re2r.bottom.right + 0.2, re2r.bottom.top, 1, 5)
-metal(5, re2r.bottom.left - 0.2, re2r.bottom.bottom - 0.9, XR + 1.0, re2r.bottom.top)
-
-# Band tracks under Q1, top to bottom: b1r (Metal3), e1r and c1r (Metal2),
-# c2r (Metal3), ref (Metal4). A track turns down to the right of every lower
-# track on the same metal, so that none crosses another.
-TRACK_B1R = (Y1 - 5.2, Y1 - 4.4)
-TRACK_E1R = (Y1 - 6.3, Y1 - 5.7)
-TRACK_C1R = (Y1 - 7.4, Y1 - 6.8)
-TRACK_C2R = (Y1 - 8.6, Y1 - 7.8)
-TRACK_REF = (Y1 - 14.4, Y1 - 13.6)
-
-# b1r at Q1r
-column = (q1r.x - 2.45, q1r.x - 1.45)
-metal(1, column[0], q1r.base.bottom, q1r.base.left, q1r.base.top)
-metal(1, column[0], TRACK_B1R[0], column[1], q1r.base.top)
-stack(column[0], TRACK_B1R[0], column[1], TRACK_B1R[1], 1, 3)
-
-# e1r at Q1r
-metal(2, riser_e1r[0], TRACK_E1R[0], riser_e1r[1], q1r.emitter.top)
-
-# c1r at Q1r
-column = (q1r.x + 1.6, q1r.x + 2.4)
-metal(1, q1r.collector.right, q1r.collector.bottom, column[1], q1r.collector.top)
-metal(1, column[0], TRACK_C1R[0], column[1], q1r.collector.top)
-cuts(1, column[0], TRACK_C1R[0], column[1], TRACK_C1R[1])
-
-# c2r lane into the band
-metal(4, riser_c2r[0], TRACK_C2R[0], riser_c2r[1], riser_top)
-cuts(3, riser_c2r[0], TRACK_C2R[0], riser_c2r[1], TRACK_C2R[1])
 
 # ------------------------------------------------------------------------------
-# Bias strip: power switch and replica resistors beside Cc1
+# Replica: Q1r in the Q1 row, Q2r at the end of the Q2 row, Re2r along the
+# ballasts, Rb at the base route, and their lines into the bias strip
 # ------------------------------------------------------------------------------
 
-BX = X0 + 89.0
-VCC_LANE  = (X1 - 6.5, X1 - 3.5)
-FOOT_LANE = (X1 - 2.5, X1 - 0.5)
-LINE_C2R  = (BX + 12.7, BX + 13.7)
-LINE_C1R  = (BX + 17.5, BX + 18.5)
-LINE_REF  = (BX + 19.5, BX + 20.5)
-LINE_E1R  = (BX + 22.0, BX + 23.0)
+def replica(bx, by, half):
+    X1, Y1, Y2 = half.X1, half.Y1, half.Y2
+    track_b1r, track_e1r, track_c1r = half.track_b1r, half.track_e1r, half.track_c1r
+    track_c2r, track_ref = half.track_c2r, half.track_ref
+    lane_e1r, lane_c2r = half.lane_e1r, half.lane_c2r
 
-rshift = Resistor("Rshift", BX + 13.0, 40.0)
-rc1r = Resistor("Rc1r", BX + 17.75, 42.0)
-r1r = Resistor("R1r", BX + 22.25, 38.0)
+    line_c2r = (bx + 12.7, bx + 13.7)
+    line_c1r = (bx + 17.5, bx + 18.5)
+    line_ref = (bx + 19.5, bx + 20.5)
+    line_e1r = (bx + 22.0, bx + 23.0)
+    lane_b1r = (X1 + 2.0, X1 + 3.2)
 
-metal(3, riser_c2r[0], TRACK_C2R[0], LINE_C2R[1], TRACK_C2R[1])
-metal(3, LINE_C2R[0], rshift.top.bottom, LINE_C2R[1], TRACK_C2R[1])
-stack(rshift.top.left, rshift.top.bottom, rshift.top.right, rshift.top.top + 0.6, 1, 3)
-metal(2, q1r.x + 1.6, TRACK_C1R[0], LINE_C1R[1], TRACK_C1R[1])
-metal(2, LINE_C1R[0], rc1r.top.bottom, LINE_C1R[1], TRACK_C1R[1])
-stack(rc1r.top.left, rc1r.top.bottom, rc1r.top.right, rc1r.top.top + 0.6, 1, 2)
-metal(2, riser_e1r[0], TRACK_E1R[0], LINE_E1R[1], TRACK_E1R[1])
-metal(2, LINE_E1R[0], r1r.top.bottom, LINE_E1R[1], TRACK_E1R[1])
-stack(r1r.top.left, r1r.top.bottom, r1r.top.right, r1r.top.top + 0.6, 1, 2)
-stack(r1r.bottom.left, r1r.bottom.bottom - 0.9, r1r.bottom.right, r1r.bottom.top, 1, 5)
+    # Q1r and its columns down to the band
+    q1r = Hbt("Q1r", half.q1r_x, Y1)
+    column = (q1r.x - 2.45, q1r.x - 1.45)
+    metal(1, column[0], q1r.base.bottom, q1r.base.left, q1r.base.top)
+    metal(1, column[0], track_b1r[0], column[1], q1r.base.top)
+    stack(column[0], track_b1r[0], column[1], track_b1r[1], 1, 3)
+    e1r_column = (q1r.emitter.left + 0.1, q1r.emitter.right - 0.1)
+    metal(2, e1r_column[0], track_e1r[0], e1r_column[1], q1r.emitter.top)
+    column = (q1r.x + 1.6, q1r.x + 2.4)
+    metal(1, q1r.collector.right, q1r.collector.bottom, column[1], q1r.collector.top)
+    metal(1, column[0], track_c1r[0], column[1], q1r.collector.top)
+    cuts(1, column[0], track_c1r[0], column[1], track_c1r[1])
 
-# ref net
-stack(rb.bottom.left, rb.bottom.bottom - 0.9, rb.bottom.right, rb.bottom.top, 1, 4)
-metal(4, rb.bottom.left, TRACK_REF[0], LINE_REF[1], TRACK_REF[1])
-stack(LINE_REF[0], TRACK_REF[0], LINE_REF[1], TRACK_REF[1], 2, 4)
-metal(2, LINE_REF[0], 0.4, LINE_REF[1], TRACK_REF[1])
-stack(rshift.bottom.left, rshift.bottom.bottom - 0.9, rshift.bottom.right, rshift.bottom.top, 1, 2)
-metal(2, rshift.bottom.left, rshift.bottom.bottom - 0.9, LINE_REF[1], rshift.bottom.top)
+    # Q2r at the end of the Q2 row
+    q2r = Hbt("Q2r", half.q2r_x, Y2)
+    e1r_pad = db.DBox(lane_e1r[0], q2r.base.bottom - 0.36, lane_e1r[1], q2r.base.top)
+    metal(1, q2r.base.right, q2r.base.bottom, lane_e1r[1], q2r.base.top)
+    stack(e1r_pad.left, e1r_pad.bottom, e1r_pad.right, e1r_pad.top, 1, 2)
+    metal(2, lane_e1r[0], track_e1r[0], lane_e1r[1], e1r_pad.top)
+    c2r_pad = db.DBox(lane_c2r[0], q2r.collector.bottom, lane_c2r[1], q2r.collector.top + 0.36)
+    metal(1, q2r.collector.right, q2r.collector.bottom, lane_c2r[1], q2r.collector.top)
+    stack(c2r_pad.left, c2r_pad.bottom, c2r_pad.right, c2r_pad.top, 1, 2)
+    metal(2, lane_c2r[0], track_c2r[0], lane_c2r[1], c2r_pad.top)
+    stack(lane_c2r[0], track_c2r[0], lane_c2r[1], track_c2r[1], 2, 3)
 
-rb1r = Resistor("Rb1r", X1 + 1.0, 1.6)
-stack(rb1r.bottom.left, rb1r.bottom.bottom - 0.9, rb1r.bottom.right, rb1r.bottom.top, 1, 2)
-ref_line = db.DBox(LINE_REF[0], 0.4, X1 + 3.8, 1.4)
-metal(2, ref_line.left, ref_line.bottom, ref_line.right, ref_line.top)
-ref_drop = db.DBox(X1 + 1.8, 8.0, X1 + 3.9, 11.0)
-stack(ref_drop.left, ref_drop.bottom, ref_drop.right, ref_drop.top, 2, 6)
-metal(2, ref_drop.left, ref_line.bottom, ref_drop.left + 1.0, ref_drop.top)
-shape(METAL[6], ref_drop.left, ref_drop.bottom, cref.left + 2.0, ref_drop.top)
-label(2, "iref", LINE_REF[0] + 0.5, 0.9)
+    # Re2r lies between Re2 and the ballasts, from the gnd strap to Q2r.
+    re2r = Resistor("Re2r", q2r.emitter.center().x - 0.45 - size("Re2r", "l"), half.re2r_y, lying=True)
+    e2r = db.DBox(q2r.emitter.left + 0.1, re2r.top.bottom, q2r.emitter.right - 0.1, q2r.emitter.top)
+    metal(1, e2r.left, re2r.top.bottom, e2r.right, re2r.top.top)
+    cuts(1, e2r.left, re2r.top.bottom, e2r.right, re2r.top.top)
+    metal(2, e2r.left, e2r.bottom, e2r.right, e2r.top)
+    ground = half.gnd_strap
+    metal(1, re2r.bottom.right - 0.8, ground.bottom, re2r.bottom.right, re2r.bottom.top)
+    metal(1, re2r.bottom.right - 0.8, ground.bottom, ground.left + 0.5, ground.bottom + 1.2)
 
-# b1r up to Rb1r
-B1R_LANE = (X1 + 2.0, X1 + 3.2)
-metal(3, q1r.x - 2.45, TRACK_B1R[0], B1R_LANE[1], TRACK_B1R[1])
-stack(B1R_LANE[0], TRACK_B1R[0], B1R_LANE[1], TRACK_B1R[1], 3, 4)
-stack(rb1r.top.left, rb1r.top.bottom, rb1r.top.right, rb1r.top.top + 0.6, 1, 4)
-metal(4, rb1r.top.left, rb1r.top.bottom, B1R_LANE[1], rb1r.top.top + 0.6)
-metal(4, B1R_LANE[0], TRACK_B1R[0], B1R_LANE[1], rb1r.top.top + 0.6)
+    # Rb beside the base route
+    rb = Resistor("Rb", half.X0 + 6.5, Y1 - 13.4)
+    metal(1, half.rb_drop.right - 0.5, rb.top.bottom, rb.top.right, rb.top.top)
 
-# Power switch
-THICK_BOX = db.DBox(BX + 0.4, 5.2, BX + 18.0, 19.4)
-shape(THICKOX, THICK_BOX.left, THICK_BOX.bottom, THICK_BOX.right, THICK_BOX.top)
-mfoot = Mos("Mfoot", BX + 1.0, 8.0)
-minvn = Mos("Minvn", BX + 12.0, 8.0)
-mshunt = Mos("Mshunt", BX + 15.5, 8.0)
-minvp = Mos("Minvp", BX + 12.0, 21.0)
-ntap = Part("ntap", BX + 15.0, 21.5, "ntap1", {"w": "1u", "l": "1u"})
-shape(NWELL, BX + 11.38, 20.38, BX + 16.5, 23.62)
+    # Replica resistors in the bias strip
+    rshift = Resistor("Rshift", bx + 13.0, by + 40.0)
+    rc1r = Resistor("Rc1r", bx + 17.75, by + 42.0)
+    r1r = Resistor("R1r", bx + 22.25, by + 38.0)
 
-# Sources and substrate taps
-sources = mfoot.strips[0::2] + [minvn.strips[0], mshunt.strips[0]]
-for strip in sources:
-    metal(1, strip.left, 7.3, strip.right, strip.bottom)
-gnd_bar = db.DBox(sources[0].left, 6.2, sources[-1].right, 7.3)
-stack(gnd_bar.left, gnd_bar.bottom, gnd_bar.right, gnd_bar.top, 1, 5)
-for x in (BX + 1.5, BX + 5.5, BX + 9.5, BX + 14.5):
-    Part("ptap", x, 3.6, "ptap1", {})
-    metal(1, x + 0.14, 3.69, x + 0.64, gnd_bar.bottom)
-# The Metal5 sheet is split in two to stay under the 30 um width that needs
-# slits (Slt.c).
-metal(5, cc1.right - 1.0, 3.0, BX + 17.0, cc1.top - 1.2)
-metal(5, BX + 17.0, 3.0, BX + 21.0, 8.0)
-metal(5, BX + 21.0, 3.0, X1 + 0.8, cc1.top - 1.2)
-metal(5, X1 + 0.8, 12.0, XR + 1.0, cref.top - 1.0)
+    metal(3, line_c2r[0], track_c2r[0], lane_c2r[1], track_c2r[1])
+    metal(3, line_c2r[0], rshift.top.bottom, line_c2r[1], track_c2r[1])
+    stack(rshift.top.left, rshift.top.bottom, rshift.top.right, rshift.top.top + 0.6, 1, 3)
+    metal(2, q1r.x + 1.6, track_c1r[0], line_c1r[1], track_c1r[1])
+    metal(2, line_c1r[0], rc1r.top.bottom, line_c1r[1], track_c1r[1])
+    stack(rc1r.top.left, rc1r.top.bottom, rc1r.top.right, rc1r.top.top + 0.6, 1, 2)
+    metal(2, e1r_column[0], track_e1r[0], lane_e1r[1], track_e1r[1])
+    metal(2, line_e1r[0], r1r.top.bottom, line_e1r[1], track_e1r[1])
+    stack(r1r.top.left, r1r.top.bottom, r1r.top.right, r1r.top.top + 0.6, 1, 2)
+    stack(r1r.bottom.left, r1r.bottom.bottom - 0.9, r1r.bottom.right, r1r.bottom.top, 1, 5)
 
-# foot comb
-drains = mfoot.strips[1::2]
-for strip in drains:
-    metal(1, strip.left, strip.top, strip.right, 18.7)
-foot_bar = db.DBox(drains[0].left, 18.7, drains[-1].right, 19.6)
-stack(foot_bar.left, foot_bar.bottom, foot_bar.right, foot_bar.top, 1, 3)
-metal(3, foot_bar.left, foot_bar.bottom, FOOT_LANE[1], foot_bar.top)
-stack(FOOT_LANE[0], foot_bar.bottom, FOOT_LANE[1], foot_bar.top, 3, 4)
-metal(4, FOOT_LANE[0], foot_bar.bottom, FOOT_LANE[1], rbot.top.top + 0.9)
-# The foot runs to its lane on Metal3, under the Metal4 vcc lane, so the two
-# divider resistors may have either length.
-stack(rbot.top.left, rbot.top.bottom, rbot.top.right, rbot.top.top + 0.9, 1, 3)
-metal(3, rbot.top.left, rbot.top.bottom, FOOT_LANE[1], rbot.top.top + 0.9)
-stack(FOOT_LANE[0], rbot.top.bottom, FOOT_LANE[1], rbot.top.top + 0.9, 3, 4)
+    # ref net
+    stack(rb.bottom.left, rb.bottom.bottom - 0.9, rb.bottom.right, rb.bottom.top, 1, 4)
+    metal(4, rb.bottom.left, track_ref[0], line_ref[1], track_ref[1])
+    stack(line_ref[0], track_ref[0], line_ref[1], track_ref[1], 2, 4)
+    metal(2, line_ref[0], by + 0.4, line_ref[1], track_ref[1])
+    stack(rshift.bottom.left, rshift.bottom.bottom - 0.9, rshift.bottom.right, rshift.bottom.top, 1, 2)
+    metal(2, rshift.bottom.left, rshift.bottom.bottom - 0.9, line_ref[1], rshift.bottom.top)
 
-# en gates
-shape(POLY, mfoot.gates[0].left, mfoot.gates[0].top, BX + 10.525, mfoot.gates[0].top + 0.4)
-en_foot = gate_contact(BX + 10.3, mfoot.gates[0].top)
-en_inv = gate_contact(minvn.gates[0].center().x, minvn.gates[0].top)
-en_p = gate_contact(minvp.gates[0].center().x, minvp.gates[0].bottom - 0.6)
-en_line = (BX + 10.05, BX + 10.55)
-metal(2, en_line[0], en_inv.bottom, en_line[1], en_p.top)
-for contact in (en_foot, en_inv, en_p):
-    cuts(1, contact.left, contact.bottom, contact.right, contact.top)
-    metal(2, en_line[0], contact.bottom, contact.right, contact.top)
-label(2, "en", (en_line[0] + en_line[1]) / 2, 14.0)
+    cref = capacitor("Cref", half.XR, by, half.right_plate)
+    rb1r = Resistor("Rb1r", X1 + 1.0, by + 1.6)
+    stack(rb1r.bottom.left, rb1r.bottom.bottom - 0.9, rb1r.bottom.right, rb1r.bottom.top, 1, 2)
+    ref_line = db.DBox(line_ref[0], by + 0.4, X1 + 3.8, by + 1.4)
+    metal(2, ref_line.left, ref_line.bottom, ref_line.right, ref_line.top)
+    ref_drop = db.DBox(X1 + 1.8, by + 8.0, X1 + 3.9, by + 11.0)
+    stack(ref_drop.left, ref_drop.bottom, ref_drop.right, ref_drop.top, 2, 6)
+    metal(2, ref_drop.left, ref_line.bottom, ref_drop.left + 1.0, ref_drop.top)
+    shape(METAL[6], ref_drop.left, ref_drop.bottom, cref.left + 2.0, ref_drop.top)
+    label(2, "iref", line_ref[0] + 0.5, by + 0.9)
 
-# disable net
-for device in (minvn, minvp):
-    strip = device.strips[1]
-    metal(1, strip.right, strip.bottom, strip.right + 0.7, strip.top)
-    cuts(1, strip.right + 0.25, strip.bottom, strip.right + 0.7, strip.top)
-dis_line = (minvn.strips[1].right + 0.25, minvn.strips[1].right + 0.7)
-metal(2, dis_line[0], minvn.strips[1].bottom, dis_line[1], minvp.strips[1].top)
-shunt_gate = gate_contact(mshunt.gates[0].center().x, mshunt.gates[0].top)
-cuts(1, shunt_gate.left, shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
-metal(2, dis_line[0], shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
+    # b1r up to Rb1r
+    metal(3, q1r.x - 2.45, track_b1r[0], lane_b1r[1], track_b1r[1])
+    stack(lane_b1r[0], track_b1r[0], lane_b1r[1], track_b1r[1], 3, 4)
+    stack(rb1r.top.left, rb1r.top.bottom, rb1r.top.right, rb1r.top.top + 0.6, 1, 4)
+    metal(4, rb1r.top.left, rb1r.top.bottom, lane_b1r[1], rb1r.top.top + 0.6)
+    metal(4, lane_b1r[0], track_b1r[0], lane_b1r[1], rb1r.top.top + 0.6)
 
-# Mshunt drain
-strip = mshunt.strips[1]
-metal(1, strip.right, strip.bottom, strip.right + 0.64, strip.top)
-cuts(1, strip.right + 0.24, strip.bottom + 2.0, strip.right + 0.64, strip.bottom + 3.0)
-metal(2, strip.right + 0.24, strip.bottom + 2.0, LINE_REF[1], strip.bottom + 3.0)
+    return SimpleNamespace(q1r=q1r, q2r=q2r, re2r=re2r, rc1r=rc1r, r1r=r1r, rshift=rshift,
+                           cref=cref, line_ref=line_ref)
 
-# vcc lane and branches
-source = minvp.strips[0]
-tap_metal = ntap.boxes(METAL[1])[0]
-metal(1, source.left, source.top, source.right, source.top + 0.3)
-vcc_bar = db.DBox(source.left, source.top + 0.3, tap_metal.right, source.top + 0.9)
-metal(1, vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top)
-metal(1, tap_metal.left, tap_metal.top, tap_metal.right, vcc_bar.bottom)
-stack(tap_metal.left, vcc_bar.bottom, tap_metal.right, vcc_bar.top, 1, 4)
-metal(4, tap_metal.left, vcc_bar.bottom, VCC_LANE[1], vcc_bar.top)
-vcc_port = db.DBox(VCC_LANE[0], 2.0, VCC_LANE[1], 5.0)
-stack(vcc_port.left, vcc_port.bottom, vcc_port.right, vcc_port.top, 2, 4)
-label(2, "vcc", vcc_port.center().x, vcc_port.center().y)
-vcc_top = rtop.top.top + 0.9
-metal(4, VCC_LANE[0], vcc_port.bottom, VCC_LANE[1], vcc_top)
-stack(rtop.top.left, rtop.top.bottom, rtop.top.right, vcc_top, 1, 4)
-metal(4, rtop.top.left, rtop.top.bottom, VCC_LANE[1], vcc_top)
-metal(1, rc1.bottom.left, TRACK_B1R[1] + 0.4, rc1.bottom.right, rc1.bottom.top)
-vcc_rc1 = db.DBox(rc1.bottom.left, TRACK_B1R[1] + 0.4, rc1.bottom.right, TRACK_B1R[1] + 1.6)
-stack(vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top, 1, 4)
-metal(4, vcc_rc1.left, vcc_rc1.top - 4.2, VCC_LANE[1], vcc_rc1.top)
-stack(rc1r.bottom.left, rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top, 1, 4)
-metal(4, rc1r.bottom.left, rc1r.bottom.bottom - 0.9, VCC_LANE[1], rc1r.bottom.top)
+
+# ------------------------------------------------------------------------------
+# Power switch: enable inverter, reference shunt, divider foot, vcc and foot lanes
+# ------------------------------------------------------------------------------
+# Devices are placed from the strip's lower left corner. Left of the replica
+# lines the strip is free from 25 um up to the band, for further small devices.
+
+SWITCH = {
+    # device    x       y
+    "Mfoot":  (1.0,   8.0),
+    "Minvn":  (12.0,  8.0),
+    "Mshunt": (15.5,  8.0),
+    "Minvp":  (12.0,  21.0),
+}
+
+
+def power_switch(bx, by, half, bias):
+    cc1 = half.cc1
+    vcc_lane, foot_lane = half.lane_vcc, half.lane_foot
+    line_ref = bias.line_ref
+
+    shape(THICKOX, bx + 0.4, by + 5.2, bx + 18.0, by + 19.4)
+    devices = {name: Mos(name, bx + dx, by + dy) for name, (dx, dy) in SWITCH.items()}
+    mfoot, minvn, mshunt, minvp = (devices[name] for name in ("Mfoot", "Minvn", "Mshunt", "Minvp"))
+    ntap = Part("ntap", bx + 15.0, by + 21.5, "ntap1", {"w": "1u", "l": "1u"})
+    shape(NWELL, bx + 11.38, by + 20.38, bx + 16.5, by + 23.62)
+
+    # Sources and substrate taps
+    sources = mfoot.strips[0::2] + [minvn.strips[0], mshunt.strips[0]]
+    for strip in sources:
+        metal(1, strip.left, by + 7.3, strip.right, strip.bottom)
+    gnd_bar = db.DBox(sources[0].left, by + 6.2, sources[-1].right, by + 7.3)
+    stack(gnd_bar.left, gnd_bar.bottom, gnd_bar.right, gnd_bar.top, 1, 5)
+    for x in (bx + 1.5, bx + 5.5, bx + 9.5, bx + 14.5):
+        Part("ptap", x, by + 3.6, "ptap1", {})
+        metal(1, x + 0.14, by + 3.69, x + 0.64, gnd_bar.bottom)
+    # The Metal5 sheet is split in two to stay under the 30 um width that needs
+    # slits (Slt.c).
+    metal(5, cc1.right - 1.0, by + 3.0, bx + 17.0, cc1.top - 1.2)
+    metal(5, bx + 17.0, by + 3.0, bx + 21.0, by + 8.0)
+    metal(5, bx + 21.0, by + 3.0, half.X1 + 0.8, cc1.top - 1.2)
+    metal(5, half.X1 + 0.8, by + 12.0, half.XR + 1.0, bias.cref.top - 1.0)
+
+    # foot comb
+    rbot = half.rbot
+    drains = mfoot.strips[1::2]
+    for strip in drains:
+        metal(1, strip.left, strip.top, strip.right, by + 18.7)
+    foot_bar = db.DBox(drains[0].left, by + 18.7, drains[-1].right, by + 19.6)
+    stack(foot_bar.left, foot_bar.bottom, foot_bar.right, foot_bar.top, 1, 3)
+    metal(3, foot_bar.left, foot_bar.bottom, foot_lane[1], foot_bar.top)
+    stack(foot_lane[0], foot_bar.bottom, foot_lane[1], foot_bar.top, 3, 4)
+    metal(4, foot_lane[0], foot_bar.bottom, foot_lane[1], rbot.top.top + 0.9)
+    # The foot runs to its lane on Metal3, under the Metal4 vcc lane, so the two
+    # divider resistors may have either length.
+    stack(rbot.top.left, rbot.top.bottom, rbot.top.right, rbot.top.top + 0.9, 1, 3)
+    metal(3, rbot.top.left, rbot.top.bottom, foot_lane[1], rbot.top.top + 0.9)
+    stack(foot_lane[0], rbot.top.bottom, foot_lane[1], rbot.top.top + 0.9, 3, 4)
+
+    # en gates
+    shape(POLY, mfoot.gates[0].left, mfoot.gates[0].top, bx + 10.525, mfoot.gates[0].top + 0.4)
+    en_foot = gate_contact(bx + 10.3, mfoot.gates[0].top)
+    en_inv = gate_contact(minvn.gates[0].center().x, minvn.gates[0].top)
+    en_p = gate_contact(minvp.gates[0].center().x, minvp.gates[0].bottom - 0.6)
+    en_line = (bx + 10.05, bx + 10.55)
+    metal(2, en_line[0], en_inv.bottom, en_line[1], en_p.top)
+    for contact in (en_foot, en_inv, en_p):
+        cuts(1, contact.left, contact.bottom, contact.right, contact.top)
+        metal(2, en_line[0], contact.bottom, contact.right, contact.top)
+    label(2, "en", (en_line[0] + en_line[1]) / 2, by + 14.0)
+
+    # disable net
+    for device in (minvn, minvp):
+        strip = device.strips[1]
+        metal(1, strip.right, strip.bottom, strip.right + 0.7, strip.top)
+        cuts(1, strip.right + 0.25, strip.bottom, strip.right + 0.7, strip.top)
+    dis_line = (minvn.strips[1].right + 0.25, minvn.strips[1].right + 0.7)
+    metal(2, dis_line[0], minvn.strips[1].bottom, dis_line[1], minvp.strips[1].top)
+    shunt_gate = gate_contact(mshunt.gates[0].center().x, mshunt.gates[0].top)
+    cuts(1, shunt_gate.left, shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
+    metal(2, dis_line[0], shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
+
+    # Mshunt drain
+    strip = mshunt.strips[1]
+    metal(1, strip.right, strip.bottom, strip.right + 0.64, strip.top)
+    cuts(1, strip.right + 0.24, strip.bottom + 2.0, strip.right + 0.64, strip.bottom + 3.0)
+    metal(2, strip.right + 0.24, strip.bottom + 2.0, line_ref[1], strip.bottom + 3.0)
+
+    # vcc port, lane and branches
+    rtop, rc1r, vcc_rc1 = half.rtop, bias.rc1r, half.vcc_rc1
+    rated("vcc", 4, vcc_lane[1] - vcc_lane[0])
+    source = minvp.strips[0]
+    tap_metal = ntap.boxes(METAL[1])[0]
+    metal(1, source.left, source.top, source.right, source.top + 0.3)
+    vcc_bar = db.DBox(source.left, source.top + 0.3, tap_metal.right, source.top + 0.9)
+    metal(1, vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top)
+    metal(1, tap_metal.left, tap_metal.top, tap_metal.right, vcc_bar.bottom)
+    stack(tap_metal.left, vcc_bar.bottom, tap_metal.right, vcc_bar.top, 1, 4)
+    metal(4, tap_metal.left, vcc_bar.bottom, vcc_lane[1], vcc_bar.top)
+    vcc_port = db.DBox(vcc_lane[0], by + 2.0, vcc_lane[1], by + 5.0)
+    rated("vcc", 2, vcc_port.width(), stack(vcc_port.left, vcc_port.bottom, vcc_port.right,
+                                           vcc_port.top, 2, 4))
+    label(2, "vcc", vcc_port.center().x, vcc_port.center().y)
+    vcc_top = rtop.top.top + 0.9
+    metal(4, vcc_lane[0], vcc_port.bottom, vcc_lane[1], vcc_top)
+    stack(rtop.top.left, rtop.top.bottom, rtop.top.right, vcc_top, 1, 4)
+    metal(4, rtop.top.left, rtop.top.bottom, vcc_lane[1], vcc_top)
+    vcc_branch = db.DBox(vcc_rc1.left, vcc_rc1.bottom, vcc_lane[1], vcc_rc1.bottom + 3.0)
+    metal(4, vcc_branch.left, vcc_branch.bottom, vcc_branch.right, vcc_branch.top)
+    rated("c1", 4, vcc_branch.height())
+    stack(rc1r.bottom.left, rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top, 1, 4)
+    metal(4, rc1r.bottom.left, rc1r.bottom.bottom - 0.9, vcc_lane[1], rc1r.bottom.top)
+
+
+# ------------------------------------------------------------------------------
+# Bias of one half
+# ------------------------------------------------------------------------------
+
+def bias(bx, by, half):
+    """Replica and power switch, the strip's lower left corner at (bx, by)."""
+    lines = replica(bx, by, half)
+    power_switch(bx, by, half, lines)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+single = signal_path(0.0, 0.0)
+bias(single.X0 + BIAS_X, 0.0, single)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

@@ -17,12 +17,7 @@ DEVICES = [
     ("q3",   "ic_q3",   "v_c3",  "v_c2"),
     ("q1r",  "ic_q1r",  "v_c1r", "v_e1r"),
     ("q2r",  "ic_q2r",  "v_c2r", "v_e2r"),
-    ("qk",   "ic_qk",   "v_c1",  None),
-    ("qp",   "ic_qp",   "v_k1",  None),
-    ("qkr",  "ic_qkr",  "v_c1r", None),
-    ("qpr",  "ic_qpr",  "v_k1r", None),
 ]
-CLAMPS = ["qk", "qp", "qkr", "qpr"]
 
 
 # ------------------------------------------------------------------------------
@@ -45,6 +40,13 @@ def peak_vce(time, vce, current, start, stop, threshold=CONDUCTING):
     and its figure is 0."""
     mask = window_mask(time, start, stop) & (current > threshold)
     return float(np.max(vce[mask])) if mask.any() else 0.0
+
+
+def reversed_base_current(time, base_current, collector_current, start, stop,
+                          threshold=CONDUCTING):
+    """Largest reversed base current while the device conducts, 0 where it never reverses."""
+    mask = window_mask(time, start, stop) & (collector_current > threshold)
+    return float(max(0.0, np.max(-base_current[mask]))) if mask.any() else 0.0
 
 
 def reversed_base_fraction(time, base_current, collector_current, divider_current,
@@ -78,23 +80,22 @@ def measure(argv):
         raise MeasureError(f"record ends at {time[-1]:g} s, before the falling edge")
 
     figures = []
-    clamp_peak = 0.0
     for name, current, collector, emitter in DEVICES:
         ic = record.column(current)
-        vce = record.column(collector) - (record.column(emitter) if emitter else 0.0)
-        rise = peak_vce(time, vce, ic, options.rise, options.fall)
-        fall = peak_vce(time, vce, ic, options.fall, np.inf)
-        if name in CLAMPS:
-            clamp_peak = max(clamp_peak, rise, fall)
-            continue
-        figures += [(f"vce_rise_{name}_v", rise), (f"vce_fall_{name}_v", fall)]
-    figures.append(("vce_edge_clamp_v", clamp_peak))
+        vce = record.column(collector) - record.column(emitter)
+        figures += [(f"vce_rise_{name}_v", peak_vce(time, vce, ic, options.rise, options.fall)),
+                    (f"vce_fall_{name}_v", peak_vce(time, vce, ic, options.fall, np.inf))]
 
     reversed_fraction = reversed_base_fraction(time, record.column("ib_q3"),
                                                record.column("ic_q3"),
                                                record.column("i_divider"),
                                                options.rise, np.inf)
     figures.append(("q3_reverse_base_share", reversed_fraction * DIVIDER_SHARE))
+
+    for name in ("q1", "q1r"):
+        reverse = reversed_base_current(time, record.column(f"ib_{name}"),
+                                        record.column(f"ic_{name}"), options.rise, np.inf)
+        figures.append((f"ib_reverse_{name}_ua", reverse * 1e6))
 
     settled = int(np.argmin(np.abs(time - options.settled)))
     figures.append(("vce_dc_q1_v", float(record.column("v_c1")[settled]

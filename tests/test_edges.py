@@ -93,6 +93,14 @@ def test_reversal_without_collector_current_is_ignored():
     assert share == pytest.approx(0.005, rel=1e-9)
 
 
+@pytest.mark.parametrize("early, late", [(-9e-6, -3e-6), (-3e-6, -9e-6)])
+def test_largest_reversed_base_current_in_either_order(early, late):
+    time = np.linspace(0, 1e-6, 101)
+    base = np.where(time < 0.5e-6, early, late)
+    current = edges.reversed_base_current(time, base, np.full_like(time, 1e-3), 0, np.inf)
+    assert current == pytest.approx(9e-6)
+
+
 def test_dead_divider_fails():
     time = np.linspace(0, 1e-6, 11)
     ones = np.ones_like(time)
@@ -112,6 +120,8 @@ def record_columns(q1_fall=1.2, q2r_current=95e-6):
         columns[current] = np.where(on, 2e-3, 0.0)
     columns["ic_q2r"] = np.where(on, q2r_current, 0.0)
     columns["ib_q3"] = np.where(on, -30e-6, 0.0)
+    columns["ib_q1"] = np.where(on, np.where(time < 2e-6, -9e-6, 4e-6), 0.0)
+    columns["ib_q1r"] = np.where(on, 0.4e-6, 0.0)
     columns["i_divider"] = np.full_like(time, 1e-3)
     for column in edges_bench.VOLTAGES:
         columns[column] = np.zeros_like(time)
@@ -145,9 +155,10 @@ def test_record_gives_every_figure(tmp_path, cli):
     assert figures["ic_peak_q2r_ma"] == pytest.approx(0.095)
     # 30 uA reversed against 1 mA, times 15
     assert figures["q3_reverse_base_share"] == pytest.approx(0.45)
+    assert figures["ib_reverse_q1_ua"] == pytest.approx(9.0)
+    assert figures["ib_reverse_q1r_ua"] == 0.0
     assert figures["vce_dc_q1_v"] == pytest.approx(1.0)
     assert figures["vbc_dc_q1_v"] == pytest.approx(0.1)
-    assert figures["vce_edge_clamp_v"] == pytest.approx(1.0)
 
 
 def test_missing_column_fails(tmp_path, cli):
@@ -191,10 +202,11 @@ def test_senses_take_each_device_group():
     sources = edges_bench.add_senses(netlist)
     nets = {device.name: device.nets for device in netlist.devices()}
     assert nets["X1"][0] == nets["X2"][0] == "xpair_c1_q1"
-    assert nets["X3"][0] == "xpair_c1_qk"
-    assert nets["X4"][0] == "xpair_k1_qp"
+    assert nets["X3"][0] == "xbias_c1r"
     assert [nets[f"X{index}"][0] for index in range(5, 10)] == ["c2_q2"] * 5
     assert nets["X10"][:2] == nets["X11"][:2] == ["c3_q3", "xcasc_b3_base_q3"]
+    assert nets["X1"][1] == nets["X2"][1] == "xpair_b1_base_q1"
+    assert nets["X12"][1] == "xbias_b1r_base_q1r"
     assert nets["X16"][0] == "vcc_divider" and nets["X18"][0] == "vcc"
     assert nets["X19"][0] == "vcc"
     assert "Vsense_q1 xpair_c1 xpair_c1_q1 dc 0" in netlist.elements
@@ -204,8 +216,8 @@ def test_senses_take_each_device_group():
 def test_missing_device_fails():
     netlist = read_netlist(CASES / "edges_flat.spice")
     netlist.elements = [element for element in netlist.elements
-                        if getattr(element, "name", None) != "X14"]
-    with pytest.raises(MeasureError, match="qkr"):
+                        if getattr(element, "name", None) != "X13"]
+    with pytest.raises(MeasureError, match="q2r"):
         edges_bench.add_senses(netlist)
 
 

@@ -2,8 +2,6 @@
 .subckt gain_block in out iref en vcc gnd
 X1 xpair_c1 xpair_b1 xpair_e1 gnd npn13g2 nx=10
 X2 xpair_c1 xpair_b1 xpair_e1 gnd npn13g2 nx=10
-X3 xpair_c1 xpair_k1 gnd gnd npn13g2 nx=10
-X4 xpair_k1 xpair_p1 gnd gnd npn13g2 nx=1
 X5 c2 xpair_e1 emitter gnd npn13g2 nx=10
 X6 c2 xpair_e1 emitter_ gnd npn13g2 nx=10
 X7 c2 xpair_e1 emitter__ gnd npn13g2 nx=10
@@ -13,10 +11,9 @@ X10 c3 xcasc_b3 c2 gnd npn13g2 nx=10
 X11 c3 xcasc_b3 c2 gnd npn13g2 nx=10
 X12 xbias_c1r xbias_b1r xbias_e1r gnd npn13g2 nx=1
 X13 xbias_c2r xbias_e1r xbias_e2r gnd npn13g2 nx=1
-X14 xbias_c1r xbias_k1r gnd gnd npn13g2 nx=1
-X15 xbias_k1r xbias_p1r gnd gnd npn13g2 nx=1
 X16 vcc xcasc_b3 gnd rppd l=4.5u w=2u b=0
 X17 xcasc_b3 foot gnd rppd l=14.2u w=2u b=0
+X3 xbias_c1r xbias_c1r_decoy gnd rppd l=1u w=0.5u b=0
 X18 vcc xbias_c1r gnd rppd l=6.27u w=0.5u b=0
 X19 vcc xpair_c1 gnd rsil l=81.55u w=3u
 X20 xcasc_b3 gnd cap_cmim l=77.16u w=43.57u
