@@ -10,8 +10,10 @@ its degeneration is half rsil and half rppd so that the gain moves little
 with temperature. A scaled replica of the Darlington, whose follower base is
 tied to its own output collector so that it is its own beta helper, turns a
 100 uA reference into the bias. Its all-rsil ballast makes the output-stage
-current rise with temperature. An sg13_hv switch removes every bias current
-when the enable is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and
+current rise with temperature. The follower's collector is fed through
+192 ohm of rsil, whose drop grows with temperature as the Darlington's base
+falls, so the follower's Vce at compression stays inside its rating fast and
+hot. An sg13_hv switch removes every bias current when the enable is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and
 draws 24 mA.
 
 ```
@@ -122,18 +124,24 @@ the kit's devices only, as listed below.
 
 | Block | File | Function |
 |-------|------|----------|
-| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (20 emitters), Q2 gain stage (50 emitters, rsil ballasts and a shared rppd), Q1 collector bypass and snubber |
+| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (20 emitters) with its 192 ohm rsil collector feed, Q2 gain stage (50 emitters, rsil ballasts and a shared rppd), Q1 collector bypass and snubber |
 | Cascode | `circuit/cascode.spice` | Q3 (20 emitters), rppd divider at 0.75 vcc, two 10 pF base bypass plates and a snubber at each Q3 base |
-| Feedback | `circuit/feedback.spice` | Rf with 5 fF in parallel, 16.5 pF Cfb, 6.4 ohm Rout, RC dampers at both ports |
+| Feedback | `circuit/feedback.spice` | Rf (270 ohm, 4 um wide) with 5 fF in parallel, 16.5 pF Cfb, 6.4 ohm Rout, RC dampers at both ports |
 | Bias mirror | `circuit/bias_mirror.spice` | replica Q1r and Q2r, all-rsil replica ballast, level shift, Rb and its scaled copy, loop compensation |
 | Power switch | `circuit/power_switch.spice` | sg13_hv inverter, reference shunt and divider foot switch |
 | Top | `circuit/gain_block.spice` | the five blocks |
 
 The layout is drawn by `layout/gain_block.py`, one KLayout Python script on
-the kit's PCells. It places the replica beside the devices that it copies,
-every HBT in one orientation, Q2 as one row with its ballasts and Re2 right
-under it and its feed taken from the centre, each Cb3 plate and snubber
-beside its Q3, and the Cfb bottom plate on the pad side. Capacitors above
+the kit's PCells. The signal path (Darlington pair, cascode, feedback) and
+the bias (replica and power switch) are drawn by two functions, each from an
+origin of its own. Every HBT has one orientation. Q2 is one row with its
+ballasts and Re2 right under it, its collector feed and its base line (e1)
+both taken from the centre, and the Q1 bases are strapped from the middle of
+the pair. Q2r sits at the end of the Q2 row, about 35 um from the Q3 devices,
+with Re2r beside the ballasts. Each Cb3 plate and snubber lies beside its
+Q3, and the Cfb bottom plate is on the pad side. The script refuses to draw
+a current-carrying strap or via set that breaks the kit's current-density
+rule. Capacitors above
 the kit's largest MIM device are drawn as two plates in parallel.
 
 The top cell `gain_block` has the ports below.
