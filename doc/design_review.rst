@@ -10,11 +10,13 @@ mended it was reviewed before it was committed, by a reviewer who had only
 the specification and the changed design (section 4). The amplifier as
 signed off and the plan to repair its ratings were then read again
 (section 5). The last column names the bench or configuration that now
-covers each case. In sections 1 to 4 it gives the figure from the
+covers each case. In sections 1 to 4 it gives the figure, for the layout as
+first signed off, from the
 ``signoff run signoff/gain_block.toml`` run of 2026-12-23 on the extracted
 layout, at the typical corner unless a corner is named, or from the
-``make crossings`` run of the same day, also extracted. The fixes of
-section 5 are being built, so their figures will come from the final run.
+``make crossings`` run of the same day, also extracted. Sections 5 and 6
+give the figures of the clean-clone ``signoff run`` of 2026-12-23 on the
+redrawn layout, extracted.
 
 1. Findings on the plan
 -----------------------
@@ -296,7 +298,9 @@ and the five blocks of the specification.
      - low
      - None at the time. The excursion lasts about 180 ns and was accepted
        as it was, until finding 25.
-     - edge_rise_q2r, every corner: figure from the final run
+     - edge_rise_q2r and edge_fall_q2r, every corner: Q2r stays under
+       0.1 mA on the rising edge, and reaches at most 1.17 V (ss_cold) on
+       the falling edge
 
 5. Review of the signed-off amplifier and of the repair plan
 ------------------------------------------------------------
@@ -335,12 +339,13 @@ alone, which is not built, are left out.
        enable edges of Q1, Q2, Q1r and Q2r against 1.4 V while their
        collector current is above 0.1 mA, and of Q3 against 3.8 V with its
        reversed base current under a fifteenth of the divider current. A
-       clamp whose level follows the bias holds the Q1 collector
-       (finding 36).
-     - edge_rise_q1, edge_fall_q1, edge_rise_q2, edge_fall_q2,
-       edge_rise_q1r, edge_fall_q1r, edge_rise_q2r, edge_fall_q2r,
-       edge_rise_q3, edge_fall_q3 and edge_q3_base, every corner: figure
-       from the final run
+       clamp whose level follows the bias was designed for the Q1
+       collector (finding 36) and is not built (row 41).
+     - edge rows, every corner. Open: Q1 at 2.46 V (tt) and 2.59 V
+       (ff_hot) rising, 2.57 V falling, Q1r at 1.90 V (ff_hot), all in
+       the pending list. Met: Q2 rising 1.35 V, Q2r, Q3 at most 1.51 V
+       and its reversed base current at 0.018 of a fifteenth of the
+       divider current (ss_cold)
    * - 26
      - On the falling enable edge at tt (extracted), the open foot switch
        lets Rtop lift the Q3 base by 63 % in 14.8 ns while the Q2 current
@@ -349,9 +354,10 @@ alone, which is not built, are left out.
      - medium
      - The gate drive of the divider foot switch is delayed on the disable
        edge, so that the switch opens after the gain stage is off
-       (finding 37).
-     - edge_fall_q2 and edge_fall_q3, every corner: figure from the final
-       run
+       (finding 37). Designed with the clamp and not built (row 41).
+     - edge_fall_q2 and edge_fall_q3, every corner. Open: Q2 at 1.70 V
+       (tt) and 1.93 V (ff_hot), in the pending list. Q3 at most 1.51 V
+       (ss_cold), met
    * - 27
      - Q1 peaks at 1.48 V at P1dB at ff_hot against 1.4 V, the one item on
        the pending list (findings 6 and 19). The rppd Rc1 (+170 ppm/K)
@@ -362,7 +368,7 @@ alone, which is not built, are left out.
      - Rc1 is 192 ohm of rsil, whose drop grows with temperature
        (+3100 ppm/K) and so follows the falling base. Its size is set by
        finding 38.
-     - vce_follower, every corner: figure from the final run
+     - vce_follower, every corner: 1.18 V at tt, 1.32 V at ff_hot, met
    * - 28
      - The Q2 base line is Metal2, 1.1 um by 114 um, fed by one riser at
        its far end, about 8.3 ohm to the far device, and the Q1 bases are
@@ -377,8 +383,8 @@ alone, which is not built, are left out.
      - The Q2 base line is fed from its centre and the Q1 bases are
        strapped from the middle. The inductance bench adds the estimated
        resistance and inductance of these routes to the extracted netlist.
-     - noise_figure_routes and stability_inductance, every corner: figure
-       from the final run
+     - noise_figure_routes and stability_inductance, every corner: NF at
+       most 4.80 dB and mu at least 1.059 (skew_hot), met
    * - 29
      - Rf is rppd 2 um wide and carries 4.98 mA per volt of output at
        2 GHz. At the P1dB of +10.66 dBm that is 3.8 mA RMS, 1.9 mA/um
@@ -389,7 +395,9 @@ alone, which is not built, are left out.
        density at P1dB of Rf, Rout, the Q2 ballasts, R1 and Rc1 against
        the kit's rule for each material.
      - density_rf, density_rout, density_ballast, density_r1 and
-       density_rc1, every corner: figure from the final run
+       density_rc1, every corner. Rf 1.12 mA/um, Rout 1.44, R1 1.04 and
+       Rc1 1.37 at worst, met. The ballasts carry 2.14 mA/um at ff_hot
+       against 2.0, open in the pending list
    * - 30
      - The mu row stops at 40 GHz. 100 pH between the Q3 base terminals
        and the rest of the base node gives mu' 0.61 at 50 GHz at tt while
@@ -401,15 +409,16 @@ alone, which is not built, are left out.
      - A row on mu from 10 MHz to 100 GHz on the extracted netlist with the
        drawn paths' inductance, and the device-side path of the Q3 base
        added to the inductance bench.
-     - stability_100g, every corner: figure from the final run
+     - stability_100g, every corner: 1.055 at tt, 1.045 at ff_hot, open
+       in the pending list
    * - 31
      - Q2r sits 6 um from both Q3 devices (13 mW each), outside the Q2
        row. A rise of 3 K on Q2r moves the Q2 current by 1.9 %, which no
        run shows.
      - low
      - Q2r is placed in the Q2 row, clear of Q3.
-     - no row of its own; drc and lvs of the layout configuration: figure
-       from the final run
+     - no row of its own; drc and lvs of the layout configuration pass
+       with Q2r at the end of the Q2 row, about 35 um from Q3
    * - 32
      - The cubic model folds over above about +7 dBm of output, where its
        output falls as the drive rises. It puts P1dB 3.2 dB high and IM3
@@ -436,8 +445,8 @@ alone, which is not built, are left out.
        constants typed into the tests.
      - pytest checks of the model bench and of the cubic fit, which a copy
        of the model bench with A3 doubled or with the model gain halved
-       fails; model_oip3 and model_gain, every corner: figure from the
-       final run
+       fails; model_oip3 (at most 1.43 dB, ss_cold) and model_gain
+       (11.72 dB to 13.28 dB), every corner, met
    * - 34
      - The sign-off report of the layout configuration notes that density
        rules run only on cells marked for density and that antenna rules
@@ -446,7 +455,8 @@ alone, which is not built, are left out.
      - low
      - The project overview and the datasheet (section 6) say which DRC
        rule groups ran and which did not, and why.
-     - drc of the layout configuration: figure from the final run
+     - drc of the layout configuration: no violation of the main rule
+       deck
    * - 36
      - A header switch in the Q1 collector feed, driven from the enable,
        closes within tens of ns while the bias takes 0.35 us to ramp. Even
@@ -458,9 +468,11 @@ alone, which is not built, are left out.
        ff_hot.
      - high
      - The Q1 collector is held by a clamp whose level follows the bias
-       rather than the enable pin.
-     - edge_rise_q1, edge_fall_q1 and edge_clamps, every corner: figure
-       from the final run
+       rather than the enable pin. Designed, reviewed and not built
+       (row 41).
+     - edge_rise_q1 and edge_fall_q1, every corner: open in the pending
+       list, with the reversed Q1 base current of 8.7 uA (tt) and 21.6 uA
+       (ff_hot)
    * - 37
      - Opening Rtop on the disable edge lets the Q3 base decay through Rbot
        into about 21 pF (40 ns), while the Darlington takes 20 ns to 30 ns
@@ -472,9 +484,10 @@ alone, which is not built, are left out.
      - The foot switch stays, and its gate drive is delayed on the disable
        edge. Each device is rated on its own: BVceo for the devices with
        resistive base feeds, BVcbo for Q3 with its reversed base current
-       under a fifteenth of the divider current.
-     - edge_fall_q2, edge_fall_q3 and edge_q3_base, every corner: figure
-       from the final run
+       under a fifteenth of the divider current. The delayed drive is
+       designed and not built (row 41).
+     - edge_fall_q2, every corner: open at 1.93 V (ff_hot). edge_fall_q3
+       at most 1.51 V and edge_q3_base at most 0.018, met
    * - 38
      - An rsil Rc1 sized for the present drop at ss_cold is 204 ohm at
        27 C. rsil spreads wider than rppd (+/-14 % against +/-10 %), so at
@@ -485,8 +498,8 @@ alone, which is not built, are left out.
      - Rc1 is 192 ohm of rsil, sized for the worse of ss_cold and ss_hot,
        which by hand takes about 0.16 V off the hot peak (near 1.32 V).
        The Vce and the forward Vbc of Q1 are printed at every corner.
-     - vce_follower and vbc_follower, every corner: figure from the final
-       run
+     - vce_follower and vbc_follower, every corner: Vce 1.32 V at P1dB at
+       ff_hot, forward Vbc 0.26 V at ss_hot, met
 
 6. Review of the sequenced enable
 ---------------------------------
