@@ -18,9 +18,10 @@ DATASHEET_CORES  ?= 3
 PYTHON_EXE ?= python3
 LAYOUT     := build/layout/gain_block.gds
 LAYOUT_PNG := doc/layout.png
+ANTENNA    := build/antenna/gain_block.lyrdb
 
-.PHONY: sim test pytest signoff crossings multitone touchstone plots datasheet layout \
-        layout-png deps clean
+.PHONY: sim test pytest signoff antenna crossings multitone touchstone plots datasheet \
+        layout layout-png deps clean
 
 # ------------------------------------------------------------------------------
 # Main figures at one corner
@@ -34,7 +35,7 @@ sim: deps layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: deps pytest layout signoff
+test: deps pytest layout antenna signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -45,6 +46,10 @@ signoff: layout
 		echo "=== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# signoff runs no antenna rules, so the kit's antenna deck is run here on one thread.
+antenna: layout
+	$(PYTHON) -m scripts.antenna $(LAYOUT) --report $(ANTENNA)
 
 # ------------------------------------------------------------------------------
 # Range crossings, outside CI

@@ -1,18 +1,46 @@
 # ==============================================================================
 # edges.py    enable edges of the extracted amplifier, device by device
 # ==============================================================================
+import math
 import sys
+from collections import namedtuple
 
 from measure import edges
 from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,
                                   place_netlist, read_netlist, run_deck)
-from measure.signals import MeasureError, run
+from measure.signals import ArgumentParser, MeasureError, run
 
-RECORD   = "edges.dat"
-RISE     = 1e-6
-FALL     = 5e-6
-SETTLED  = 4.9e-6
-STOP     = 7e-6
+RECORD     = "edges.dat"
+EDGE_TIME  = 1e-9
+
+# ------------------------------------------------------------------------------
+# Drives
+# ------------------------------------------------------------------------------
+
+# A drive gives the enable and the supply as (time, fraction of vdd) points and
+# the reference as (time, current) points, or None for the bench's fixed
+# 100 uA. rise, fall and settled are the windows that the figures read.
+Drive = namedtuple("Drive", "rise fall settled stop enable supply reference")
+
+
+def enable_pulse(rise, fall, settled, stop):
+    """Enable high from rise to fall, supply and reference steady."""
+    return Drive(rise, fall, settled, stop,
+                 enable=((0, 0), (rise, 0), (rise + EDGE_TIME, 1),
+                         (fall, 1), (fall + EDGE_TIME, 0)),
+                 supply=((0, 1),),
+                 reference=None)
+
+
+# The fall leaves room for the collector header's gate ramp, about 7 us at
+# ss_cold, and the record runs on 2 us for the fall to complete.
+DRIVES = {
+    "edges": enable_pulse(rise=1e-6, fall=15e-6, settled=14.9e-6, stop=17e-6),
+}
+
+# ------------------------------------------------------------------------------
+# Sense sources and record columns
+# ------------------------------------------------------------------------------
 
 # Sense sources, one for each group of terminals: the collectors of a device
 # drawn as several instances share one source, so its current is their sum.
@@ -37,41 +65,6 @@ VOLTAGES = {
     "v_c2r": "xbias_c2r", "v_e2r": "xbias_e2r",
 }
 
-DECK = """\
-* edges.sp    enable rising at {rise} s and falling at {fall} s
-.include circuit/gain_block.spice
-.include bench/bench_models.spice
-
-Vcc         vcc 0           {{vdd}}
-Xref        iref            bench_reference
-Venable     level 0         pulse(0 {{vdd}} {rise} 1n 1n {width} 20u)
-Xen         en level        bench_enable
-
-Rsource     port1 0         50
-Xblock1     port1 in        bench_block
-Xdut        in out iref en vcc 0    gain_block
-Xchoke      vcc out         bench_choke
-Xblock2     out port2       bench_block
-Rload       port2 0         50
-
-* The clamps switch within nanoseconds, where the trapezoidal rule rings.
-.option method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {saves}
-tran 0.2n {stop} 0 0.2n
-{lets}
-wrdata {record} {columns}
-.endc
-.end
-"""
-
-
-# ------------------------------------------------------------------------------
-# Sense sources
-# ------------------------------------------------------------------------------
 
 def add_senses(netlist, senses=SENSES):
     """Put a 0 V source in front of each group of terminals; return the source names."""
@@ -91,16 +84,92 @@ def add_senses(netlist, senses=SENSES):
     return sources
 
 
-def edges_deck(header, netlist_file, sources):
-    currents = {("i_divider" if name == "divider" else
-                 f"ib_{name[5:]}" if name.startswith("base_") else f"ic_{name}"): source
-                for name, source in sources.items()}
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+DECK = """\
+* edges.sp    drive {name} of the extracted amplifier
+.include circuit/gain_block.spice
+.include bench/bench_models.spice
+
+{sources}
+Xen         en level        bench_enable
+
+Rsource     port1 0         50
+Xblock1     port1 in        bench_block
+Xdut        in out iref en vcc 0    gain_block
+Xchoke      vcc out         bench_choke
+Xblock2     out port2       bench_block
+Rload       port2 0         50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {saves}
+tran 0.2n {stop} 0 0.2n
+{lets}
+wrdata {record} {columns}
+.endc
+.end
+"""
+
+
+def check_drive(name, drive):
+    if not drive.rise < drive.settled < drive.fall < drive.stop:
+        raise MeasureError(f"drive {name}: rise, settled reading, fall and stop must "
+                           "follow one another")
+    waves = {"enable": drive.enable, "supply": drive.supply, "reference": drive.reference}
+    for wave, points in waves.items():
+        if points is None and wave == "reference":
+            continue
+        times = [time for time, _ in points]
+        if not points or times[0] != 0:
+            raise MeasureError(f"drive {name}: the {wave} must start at 0 s")
+        if any(not math.isfinite(value) for point in points for value in point):
+            raise MeasureError(f"drive {name}: the {wave} holds a value that is not finite")
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise MeasureError(f"drive {name}: the {wave} times must rise")
+
+
+def level(value, unit):
+    if unit == "vdd":
+        return "0" if value == 0 else "{vdd}" if value == 1 else f"{{{value:g}*vdd}}"
+    return f"{value:g}"
+
+
+def waveform(points, unit):
+    if len(points) == 1:
+        return level(points[0][1], unit)
+    return "pwl(" + " ".join(f"{time:g} {level(value, unit)}" for time, value in points) + ")"
+
+
+def source_lines(drive):
+    """Supply, reference and enable sources of a drive, as deck lines."""
+    lines = [f"Vcc         vcc 0           {waveform(drive.supply, 'vdd')}"]
+    if drive.reference is None:
+        lines.append("Xref        iref            bench_reference")
+    else:
+        # the fixed reference's own 2.5 V and 1 Mohm leak, with its current driven
+        lines += ["Vreference  reference 0     2.5",
+                  f"Ireference  reference iref  {waveform(drive.reference, 'A')}",
+                  "Rleak       reference iref  1meg"]
+    lines.append(f"Venable     level 0         {waveform(drive.enable, 'vdd')}")
+    return lines
+
+
+def edges_deck(header, netlist_file, sources, drive, name="edges"):
+    check_drive(name, drive)
+    currents = {("i_divider" if sense == "divider" else
+                 f"ib_{sense[5:]}" if sense.startswith("base_") else f"ic_{sense}"): source
+                for sense, source in sources.items()}
     saves = [f"i(v.xdut.{source.lower()})" for source in currents.values()]
     saves += [f"v(xdut.{net})" for net in VOLTAGES.values()]
     lets = [f"let {column} = i(v.xdut.{source.lower()})" for column, source in currents.items()]
     lets += [f"let {column} = v(xdut.{net})" for column, net in VOLTAGES.items()]
-    text = DECK.format(rise=f"{RISE:g}", fall=f"{FALL:g}", width=f"{FALL - RISE:g}",
-                       stop=f"{STOP:g}", record=RECORD,
+    text = DECK.format(name=name, sources="\n".join(source_lines(drive)),
+                       stop=f"{drive.stop:g}", record=RECORD,
                        saves=" ".join(saves), lets="\n".join(lets),
                        columns=" ".join([*currents, *VOLTAGES]))
     return place_netlist(text.splitlines(), "edges.py deck", header, netlist_file)
@@ -110,17 +179,24 @@ def edges_deck(header, netlist_file, sources):
 # Command line
 # ------------------------------------------------------------------------------
 
-def measure(argv):
-    netlist_path, header, folder = bench_paths("edges.py", argv)
+def measure(argv, drives=DRIVES):
+    parser = ArgumentParser(prog="edges.py", add_help=False)
+    parser.add_argument("--drive", default="edges", help="drive to apply (default: edges)")
+    options, rest = parser.parse_known_args(argv)
+    if options.drive not in drives:
+        raise MeasureError(f"no drive {options.drive} (drives: {' '.join(drives)})")
+    drive = drives[options.drive]
+    netlist_path, header, folder = bench_paths("edges.py", rest)
 
     netlist = read_netlist(netlist_path)
     sources = add_senses(netlist)
     rewired = folder / f"{CELL}_edges.spice"
     rewired.write_text(netlist.text())
 
-    record = run_deck(folder, "edges", edges_deck(header, rewired, sources), RECORD)
-    return edges.measure(["--file", str(record), "--rise", str(RISE), "--fall", str(FALL),
-                          "--settled", str(SETTLED)])
+    deck = edges_deck(header, rewired, sources, drive, options.drive)
+    record = run_deck(folder, "edges", deck, RECORD)
+    return edges.measure(["--file", str(record), "--rise", str(drive.rise),
+                          "--fall", str(drive.fall), "--settled", str(drive.settled)])
 
 
 def main(argv=None):

@@ -20,11 +20,12 @@ Xchoke      choke out       bench_choke
 Xblock2     out port2       bench_block
 Rload       port2 0         50
 
-* The final current is the mean over 19 us to 20 us. Settling is the last
-* time the choke current lies outside 2 % of it, counted from the enable edge.
-* The second run holds the enable high from the start, and its final current
-* is the one the first must reach. Every measure is preset to a sentinel and
-* checked, because a failed meas leaves its vector as it was.
+* The final current and the settled Vce of Q1 are the means over 19 us to
+* 20 us. Each settling time is the last time its signal lies outside 2 % of
+* that mean, counted from the enable edge. The second run holds the enable
+* high from the start, and its final current is the one the first must reach.
+* Every measure is preset to a sentinel and checked, because a failed meas
+* leaves its vector as it was.
 .control
 let missing = -1e30
 tran 2n 20u 0 2n
@@ -35,6 +36,16 @@ let outside = abs(i(Vsense) - final) gt 0.02 * abs(final)
 let last_outside = vecmax(time * outside)
 let settle_us = (last_outside - 1u) * 1e6
 let final_ma = final * 1e3
+
+* Q1 settling and reference peak
+let vce_q1 = v(xdut.xpair.c1) - v(xdut.xpair.e1)
+let vce_final = missing
+meas tran vce_final avg vce_q1 from=19u to=20u
+let vce_outside = abs(vce_q1 - vce_final) gt 0.02 * abs(vce_final)
+let vce_settle_us = (vecmax(time * vce_outside) - 1u) * 1e6
+let reference_peak = missing
+meas tran reference_peak max v(iref) from=1u to=20u
+let vref_peak_v = reference_peak
 
 alterparam enabled_from_start = 1
 reset
@@ -52,6 +63,17 @@ if measured
   echo "final_error_pct = $&final_error_pct"
 else
   echo "startup: error: a measure did not run or a record ends before 20 us"
+end
+
+let vce_final = {$started}.vce_final
+let vce_settle_us = {$started}.vce_settle_us
+let vref_peak_v = {$started}.vref_peak_v
+let follower_measured = (vce_final ne missing) and (vref_peak_v ne missing) and (vecmax({$started}.time) ge 20u)
+if follower_measured
+  echo "vce_settle_us = $&vce_settle_us"
+  echo "vref_peak_v = $&vref_peak_v"
+else
+  echo "startup: error: the Q1 or reference measure did not run"
 end
 .endc
 .end

@@ -2,22 +2,29 @@
 # edges.py    peak Vce of every HBT over both enable edges
 # ==============================================================================
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 from measure.signals import MeasureError, Parser, run
 
-CONDUCTING     = 1e-4     # collector current that opens a device's interval, A
-DIVIDER_SHARE  = 15       # Q3 reversed base current stays under 1/15 of the divider
+DEVICE_CURRENT   = 1e-4     # collector current that opens a large device's interval, A
+EMITTER_CURRENT  = 5e-6     # the same per emitter, for devices of few emitters, A
+DIVIDER_SHARE    = 15       # Q3 reversed base current stays under 1/15 of the divider
 
-# Each device: name, collector current column, collector and emitter columns.
+# A device is judged while its collector current is above its threshold, the
+# lower of DEVICE_CURRENT and EMITTER_CURRENT per emitter.
+Device = namedtuple("Device", "name emitters threshold current collector emitter")
+
 DEVICES = [
-    ("q1",   "ic_q1",   "v_c1",  "v_e1"),
-    ("q2",   "ic_q2",   "v_c2",  "v_e2"),
-    ("q3",   "ic_q3",   "v_c3",  "v_c2"),
-    ("q1r",  "ic_q1r",  "v_c1r", "v_e1r"),
-    ("q2r",  "ic_q2r",  "v_c2r", "v_e2r"),
+    #      name    emitters  threshold  current    collector  emitter
+    Device("q1",   20,       1e-4,      "ic_q1",   "v_c1",    "v_e1"),
+    Device("q2",   50,       1e-4,      "ic_q2",   "v_c2",    "v_e2"),
+    Device("q3",   20,       1e-4,      "ic_q3",   "v_c3",    "v_c2"),
+    Device("q1r",  1,        5e-6,      "ic_q1r",  "v_c1r",   "v_e1r"),
+    Device("q2r",  1,        5e-6,      "ic_q2r",  "v_c2r",   "v_e2r"),
 ]
+BY_NAME = {device.name: device for device in DEVICES}
 
 
 # ------------------------------------------------------------------------------
@@ -33,30 +40,34 @@ def window_mask(time, start, stop):
     return mask
 
 
-def peak_vce(time, vce, current, start, stop, threshold=CONDUCTING):
-    """Highest Vce between start and stop while the collector current exceeds threshold.
-
-    A device that never reaches the threshold in the window has no interval,
-    and its figure is 0."""
+def conducting(time, current, start, stop, threshold, label):
+    """Samples between start and stop where the collector current exceeds threshold."""
     mask = window_mask(time, start, stop) & (current > threshold)
-    return float(np.max(vce[mask])) if mask.any() else 0.0
+    if not mask.any():
+        raise MeasureError(f"{label} never carries {threshold * 1e6:g} uA between "
+                           f"{start:g} s and {stop:g} s, so it has no interval to judge")
+    return mask
 
 
-def reversed_base_current(time, base_current, collector_current, start, stop,
-                          threshold=CONDUCTING):
+def peak_vce(time, vce, current, start, stop, threshold, label="device"):
+    """Highest Vce between start and stop while the collector current exceeds threshold."""
+    mask = conducting(time, current, start, stop, threshold, label)
+    return float(np.max(vce[mask]))
+
+
+def reversed_base_current(time, base_current, collector_current, start, stop, threshold,
+                          label="device"):
     """Largest reversed base current while the device conducts, 0 where it never reverses."""
-    mask = window_mask(time, start, stop) & (collector_current > threshold)
-    return float(max(0.0, np.max(-base_current[mask]))) if mask.any() else 0.0
+    mask = conducting(time, collector_current, start, stop, threshold, label)
+    return float(max(0.0, np.max(-base_current[mask])))
 
 
 def reversed_base_fraction(time, base_current, collector_current, divider_current,
-                           start, stop, threshold=CONDUCTING):
+                           start, stop, threshold, label="device"):
     """Largest reversed base current over the divider current while the device conducts."""
-    mask = window_mask(time, start, stop) & (collector_current > threshold)
-    if not mask.any():
-        return 0.0
+    mask = conducting(time, collector_current, start, stop, threshold, label)
     if np.any(divider_current[mask] <= 0):
-        raise MeasureError("divider current is not positive while Q3 conducts")
+        raise MeasureError(f"divider current is not positive while {label} conducts")
     return float(max(0.0, np.max(-base_current[mask] / divider_current[mask])))
 
 
@@ -79,24 +90,33 @@ def measure(argv):
     if time[-1] <= options.fall:
         raise MeasureError(f"record ends at {time[-1]:g} s, before the falling edge")
 
+    # Peak Vce on each edge
     figures = []
-    for name, current, collector, emitter in DEVICES:
-        ic = record.column(current)
-        vce = record.column(collector) - record.column(emitter)
-        figures += [(f"vce_rise_{name}_v", peak_vce(time, vce, ic, options.rise, options.fall)),
-                    (f"vce_fall_{name}_v", peak_vce(time, vce, ic, options.fall, np.inf))]
+    for device in DEVICES:
+        current = record.column(device.current)
+        vce = record.column(device.collector) - record.column(device.emitter)
+        for edge, start, stop in (("rise", options.rise, options.fall),
+                                  ("fall", options.fall, np.inf)):
+            peak = peak_vce(time, vce, current, start, stop, device.threshold,
+                            f"{device.name.capitalize()} on the {edge} edge")
+            figures.append((f"vce_{edge}_{device.name}_v", peak))
 
+    # Reversed base currents over both edges
+    q3 = BY_NAME["q3"]
     reversed_fraction = reversed_base_fraction(time, record.column("ib_q3"),
-                                               record.column("ic_q3"),
+                                               record.column(q3.current),
                                                record.column("i_divider"),
-                                               options.rise, np.inf)
+                                               options.rise, np.inf, q3.threshold, "Q3")
     figures.append(("q3_reverse_base_share", reversed_fraction * DIVIDER_SHARE))
 
     for name in ("q1", "q1r"):
+        device = BY_NAME[name]
         reverse = reversed_base_current(time, record.column(f"ib_{name}"),
-                                        record.column(f"ic_{name}"), options.rise, np.inf)
+                                        record.column(device.current), options.rise,
+                                        np.inf, device.threshold, name.capitalize())
         figures.append((f"ib_reverse_{name}_ua", reverse * 1e6))
 
+    # Settled follower before the fall
     settled = int(np.argmin(np.abs(time - options.settled)))
     figures.append(("vce_dc_q1_v", float(record.column("v_c1")[settled]
                                          - record.column("v_e1")[settled])))

@@ -76,6 +76,16 @@ def test_startup_final_error_against_the_held_run(tmp_path):
     assert figures["final_error_pct"] == pytest.approx(5.0, abs=0.02)
 
 
+def test_startup_follower_settling_and_reference_peak(tmp_path):
+    figures = run_case(tmp_path, "startup", "startup_follower.sp")
+    # Within 2 % of 0.8 V after 2 us x ln 50, less the 0.1 mV that the mean
+    # over 19 us to 20 us still lacks
+    assert figures["vce_settle_us"] == pytest.approx(7.815, abs=0.02)
+    # 2.15 V at 4 us, and not the 2.3 V held before the enable
+    assert figures["vref_peak_v"] == pytest.approx(2.15, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.02)
+
+
 def second_order_settling(zeta, band):
     """Last time, in undamped radians, that a unit step response lies outside band."""
     damped = math.sqrt(1 - zeta ** 2)
@@ -126,6 +136,12 @@ def test_startup_without_sense_source_gives_no_figure(tmp_path):
 def test_startup_without_sense_source_gives_no_final_error(tmp_path):
     figures = run_case(tmp_path, "startup", "startup_offset.sp", drop="Vsense")
     assert "final_error_pct" not in figures and "final_ma" not in figures
+
+
+def test_startup_without_follower_emitter_gives_no_follower_figure(tmp_path):
+    figures = run_case(tmp_path, "startup", "startup_follower.sp", drop="Ve1")
+    assert not {"vce_settle_us", "vref_peak_v"} & set(figures)
+    assert "settle_us" in figures
 
 
 def test_bias_step_without_sense_source_gives_no_figure(tmp_path):

@@ -1,6 +1,9 @@
 # ==============================================================================
-# test_edges.py    edge peaks, reversed base current and the sense rewiring
+# test_edges.py    edge peaks, reversed base current, drives and sense rewiring
 # ==============================================================================
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -8,11 +11,28 @@ from bench import edges as edges_bench
 from conftest import ROOT, replace_value, write_wrdata
 from measure import edges
 from measure.flat_netlist import read_netlist
-from measure.signals import MeasureError
+from measure.signals import MeasureError, read_wrdata
 
 CASES = ROOT / "tests" / "cases"
 
-RISE, FALL, SETTLED = 1e-6, 5e-6, 4.9e-6
+RISE, FALL, SETTLED, STOP = 1e-6, 15e-6, 14.9e-6, 17e-6
+
+
+# ------------------------------------------------------------------------------
+# Thresholds
+# ------------------------------------------------------------------------------
+
+def test_emitter_counts_of_the_circuit():
+    emitters = {device.name: device.emitters for device in edges.DEVICES}
+    assert emitters == {"q1": 20, "q2": 50, "q3": 20, "q1r": 1, "q2r": 1}
+
+
+def test_threshold_is_the_lower_of_device_and_emitter_current():
+    for device in edges.DEVICES:
+        expected = min(edges.DEVICE_CURRENT, edges.EMITTER_CURRENT * device.emitters)
+        assert device.threshold == pytest.approx(expected, rel=1e-12), device.name
+    assert edges.BY_NAME["q2r"].threshold == pytest.approx(5e-6)
+    assert edges.BY_NAME["q2"].threshold == pytest.approx(1e-4)
 
 
 # ------------------------------------------------------------------------------
@@ -29,20 +49,25 @@ def ramp():
 def test_peak_is_read_where_the_device_starts_to_conduct():
     time, vce, current = ramp()
     # 0.1 mA is first passed at 0.525 us, where Vce is 2.5 - 0.1 mA x 410 ohm
-    peak = edges.peak_vce(time, vce, current, 0, 2e-6)
-    assert peak == pytest.approx(2.459, abs=2e-3)
+    assert edges.peak_vce(time, vce, current, 0, 2e-6, 1e-4) == pytest.approx(2.459, abs=2e-3)
+    # 5 uA is passed at 0.50125 us, where Vce is 2.5 - 5 uA x 410 ohm
+    assert edges.peak_vce(time, vce, current, 0, 2e-6, 5e-6) == pytest.approx(2.498, abs=2e-3)
 
 
 def test_higher_vce_at_no_current_is_ignored():
     time, vce, current = ramp()
     vce = vce.copy()
     vce[time < 0.5e-6] = 3.3
-    assert edges.peak_vce(time, vce, current, 0, 2e-6) == pytest.approx(2.459, abs=2e-3)
+    assert edges.peak_vce(time, vce, current, 0, 2e-6, 1e-4) == pytest.approx(2.459, abs=2e-3)
 
 
-def test_device_that_never_conducts_reads_zero():
+def test_device_that_never_conducts_fails():
     time, vce, current = ramp()
-    assert edges.peak_vce(time, vce, current * 0.02, 0, 2e-6) == 0.0
+    with pytest.raises(MeasureError, match="Q2r never carries 100 uA"):
+        edges.peak_vce(time, vce, current * 0.02, 0, 2e-6, 1e-4, "Q2r")
+    # the same device passes 5 uA where the unscaled ramp is at 250 uA
+    peak = edges.peak_vce(time, vce, current * 0.02, 0, 2e-6, 5e-6)
+    assert peak == pytest.approx(2.5 - 250e-6 * 410.0, abs=2e-3)
 
 
 @pytest.mark.parametrize("first, second", [(1.3, 1.2), (1.2, 1.3)])
@@ -50,16 +75,16 @@ def test_each_window_gets_its_own_peak(first, second):
     time = np.linspace(0, 2e-6, 201)
     current = np.full_like(time, 1e-3)
     vce = np.where(time < 1e-6, first, second)
-    assert edges.peak_vce(time, vce, current, 0, 1e-6) == first
-    assert edges.peak_vce(time, vce, current, 1e-6, np.inf) == second
+    assert edges.peak_vce(time, vce, current, 0, 1e-6, 1e-4) == first
+    assert edges.peak_vce(time, vce, current, 1e-6, np.inf, 1e-4) == second
 
 
 def test_empty_window_fails():
     time, vce, current = ramp()
     with pytest.raises(MeasureError, match="empty"):
-        edges.peak_vce(time, vce, current, 1e-6, 1e-6)
+        edges.peak_vce(time, vce, current, 1e-6, 1e-6, 1e-4)
     with pytest.raises(MeasureError, match="no sample"):
-        edges.peak_vce(time, vce, current, 3e-6, 4e-6)
+        edges.peak_vce(time, vce, current, 3e-6, 4e-6, 1e-4)
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +97,7 @@ def test_reversed_base_current_over_the_divider():
     divider = np.full_like(time, 1e-3)
     base = np.where(time > 0.5e-6, -20e-6, 10e-6)
     # 20 uA reversed against 1 mA of divider current
-    share = edges.reversed_base_fraction(time, base, collector, divider, 0, np.inf)
+    share = edges.reversed_base_fraction(time, base, collector, divider, 0, np.inf, 1e-4)
     assert share == pytest.approx(0.02, rel=1e-9)
 
 
@@ -80,7 +105,7 @@ def test_forward_base_current_reads_zero():
     time = np.linspace(0, 1e-6, 101)
     ones = np.ones_like(time)
     share = edges.reversed_base_fraction(time, 10e-6 * ones, 5e-3 * ones, 1e-3 * ones,
-                                         0, np.inf)
+                                         0, np.inf, 1e-4)
     assert share == 0.0
 
 
@@ -89,7 +114,7 @@ def test_reversal_without_collector_current_is_ignored():
     collector = np.where(time > 0.5e-6, 5e-3, 1e-6)
     base = np.where(time > 0.5e-6, -5e-6, -50e-6)
     share = edges.reversed_base_fraction(time, base, collector, np.full_like(time, 1e-3),
-                                         0, np.inf)
+                                         0, np.inf, 1e-4)
     assert share == pytest.approx(0.005, rel=1e-9)
 
 
@@ -97,68 +122,138 @@ def test_reversal_without_collector_current_is_ignored():
 def test_largest_reversed_base_current_in_either_order(early, late):
     time = np.linspace(0, 1e-6, 101)
     base = np.where(time < 0.5e-6, early, late)
-    current = edges.reversed_base_current(time, base, np.full_like(time, 1e-3), 0, np.inf)
+    current = edges.reversed_base_current(time, base, np.full_like(time, 1e-3), 0, np.inf,
+                                          1e-4)
     assert current == pytest.approx(9e-6)
+
+
+def test_reversal_of_a_device_that_never_conducts_fails():
+    time = np.linspace(0, 1e-6, 101)
+    ones = np.ones_like(time)
+    with pytest.raises(MeasureError, match="Q1r never carries"):
+        edges.reversed_base_current(time, -ones * 1e-6, ones * 4e-6, 0, np.inf, 5e-6, "Q1r")
+    with pytest.raises(MeasureError, match="Q3 never carries"):
+        edges.reversed_base_fraction(time, -ones * 1e-6, ones * 9e-5, ones * 1e-3,
+                                     0, np.inf, 1e-4, "Q3")
 
 
 def test_dead_divider_fails():
     time = np.linspace(0, 1e-6, 11)
     ones = np.ones_like(time)
     with pytest.raises(MeasureError, match="divider"):
-        edges.reversed_base_fraction(time, -ones * 1e-6, ones * 1e-3, ones * 0.0, 0, np.inf)
+        edges.reversed_base_fraction(time, -ones * 1e-6, ones * 1e-3, ones * 0.0, 0, np.inf,
+                                     1e-4)
 
 
 # ------------------------------------------------------------------------------
 # Whole record
 # ------------------------------------------------------------------------------
 
-def record_columns(q1_fall=1.2, q2r_current=95e-6):
-    time = np.linspace(0, 7e-6, 7001)
-    on = (time > RISE) & (time < FALL)
+# Every device passes through five intervals on the edges. Below its threshold
+# (first and last) it is given a Vce above either peak, which must be ignored.
+#   name    settled  rise   fall   on        above     below
+PROFILES = {
+    "q1":  (0.79,    1.45,  1.30,  3.9e-3,   0.2e-3,   60e-6),
+    "q2":  (1.08,    1.12,  1.55,  19e-3,    0.3e-3,   80e-6),
+    "q3":  (1.21,    2.10,  1.95,  19e-3,    0.4e-3,   70e-6),
+    "q1r": (0.83,    1.25,  1.62,  196e-6,   8e-6,     3e-6),
+    "q2r": (0.97,    1.74,  1.58,  95e-6,    12e-6,    4e-6),
+}
+IGNORED_VCE = 2.9
+
+# Distinct emitter levels, so that any column read in place of another shows
+EMITTERS = {"v_e1": 0.88, "v_e2": 0.23, "v_e1r": 0.91, "v_e2r": 0.17}
+BASE_Q1 = 1.70
+
+
+def record_columns(profiles=PROFILES):
+    time = np.linspace(0, STOP, 1701)
+    segments = [
+        ("below", (time >= RISE) & (time < RISE + 0.1e-6)),
+        ("rise", (time >= RISE + 0.1e-6) & (time < RISE + 0.2e-6)),
+        ("on", (time >= RISE + 0.2e-6) & (time < FALL)),
+        ("fall", (time >= FALL) & (time < FALL + 0.1e-6)),
+        ("tail", (time >= FALL + 0.1e-6) & (time < FALL + 0.2e-6)),
+    ]
+    vce, current = {}, {}
+    for name, (settled, rise, fall, on, above, below) in profiles.items():
+        levels = {"below": (IGNORED_VCE, below), "rise": (rise, above),
+                  "on": (settled, on), "fall": (fall, above), "tail": (IGNORED_VCE, below)}
+        vce[name] = np.full_like(time, 2.4 - 0.1 * len(vce))
+        current[name] = np.zeros_like(time)
+        for segment, mask in segments:
+            vce[name][mask], current[name][mask] = levels[segment]
+
     columns = {"time": time}
-    for name, current, collector, emitter in edges.DEVICES:
-        columns[current] = np.where(on, 2e-3, 0.0)
-    columns["ic_q2r"] = np.where(on, q2r_current, 0.0)
+    for device in edges.DEVICES:
+        columns[device.current] = current[device.name]
+    columns.update({column: np.full_like(time, value) for column, value in EMITTERS.items()})
+    columns["v_c1"] = columns["v_e1"] + vce["q1"]
+    columns["v_c2"] = columns["v_e2"] + vce["q2"]
+    columns["v_c3"] = columns["v_c2"] + vce["q3"]
+    columns["v_c1r"] = columns["v_e1r"] + vce["q1r"]
+    columns["v_c2r"] = columns["v_e2r"] + vce["q2r"]
+    columns["v_b1"] = np.full_like(time, BASE_Q1)
+
+    on = (time >= RISE) & (time < FALL)
+    # Q1 reverses by 20 uA below its threshold and by 9 uA above it, Q1r by
+    # 0.7 uA at 8 uA, which only its own 5 uA threshold lets through
+    below = segments[0][1]
+    columns["ib_q1"] = np.where(below, -20e-6, np.where(on & (time < 2e-6), -9e-6, 4e-6))
+    columns["ib_q1r"] = np.where(segments[1][1], -0.7e-6, 0.4e-6)
     columns["ib_q3"] = np.where(on, -30e-6, 0.0)
-    columns["ib_q1"] = np.where(on, np.where(time < 2e-6, -9e-6, 4e-6), 0.0)
-    columns["ib_q1r"] = np.where(on, 0.4e-6, 0.0)
     columns["i_divider"] = np.full_like(time, 1e-3)
-    for column in edges_bench.VOLTAGES:
-        columns[column] = np.zeros_like(time)
-    columns["v_c1"] = np.ones_like(time)
-    columns["v_b1"] = np.full_like(time, 1.1)
-    # Q1 conducts through the fall edge for 10 ns at its fall figure
-    late = (time >= FALL) & (time < FALL + 10e-9)
-    columns["ic_q1"] = np.where(on | late, 2e-3, 0.0)
-    columns["v_c1"] = np.where(late, q1_fall, columns["v_c1"])
-    columns["v_c3"] = np.full_like(time, 2.0)
-    columns["v_c2"] = np.full_like(time, 0.5)
     return columns
 
 
-def figures_of(cli, path):
+def figures_of(cli, path, settled=SETTLED):
     status, figures, err = cli(edges.main, ["--file", path, "--rise", RISE, "--fall", FALL,
-                                            "--settled", SETTLED])
+                                            "--settled", settled])
     assert status == 0, err
     return figures
 
 
-def test_record_gives_every_figure(tmp_path, cli):
-    path = write_wrdata(tmp_path / "edges.dat", record_columns())
-    figures = figures_of(cli, path)
-    assert figures["vce_rise_q1_v"] == pytest.approx(1.0)
-    assert figures["vce_fall_q1_v"] == pytest.approx(1.2)
-    assert figures["vce_rise_q3_v"] == pytest.approx(1.5)
-    assert figures["vce_rise_q2_v"] == pytest.approx(0.5)
-    # Q2r never passes 0.1 mA, so it has no interval
-    assert figures["vce_rise_q2r_v"] == 0.0
-    assert figures["ic_peak_q2r_ma"] == pytest.approx(0.095)
+@pytest.fixture
+def record_figures(tmp_path, cli):
+    return figures_of(cli, write_wrdata(tmp_path / "edges.dat", record_columns()))
+
+
+@pytest.mark.parametrize("device", [device.name for device in edges.DEVICES])
+def test_rise_and_fall_figures_of_each_device(record_figures, device):
+    _, rise, fall, *_ = PROFILES[device]
+    assert record_figures[f"vce_rise_{device}_v"] == pytest.approx(rise, abs=1e-9)
+    assert record_figures[f"vce_fall_{device}_v"] == pytest.approx(fall, abs=1e-9)
+
+
+def test_fall_figure_is_not_the_rise_figure(record_figures):
+    # q1, q3 and q2r fall below their rise figure, q2 and q1r above it
+    below = [name for name in PROFILES
+             if record_figures[f"vce_fall_{name}_v"] < record_figures[f"vce_rise_{name}_v"]]
+    assert below == ["q1", "q3", "q2r"]
+
+
+def test_base_and_settled_figures(record_figures):
     # 30 uA reversed against 1 mA, times 15
-    assert figures["q3_reverse_base_share"] == pytest.approx(0.45)
-    assert figures["ib_reverse_q1_ua"] == pytest.approx(9.0)
-    assert figures["ib_reverse_q1r_ua"] == 0.0
-    assert figures["vce_dc_q1_v"] == pytest.approx(1.0)
-    assert figures["vbc_dc_q1_v"] == pytest.approx(0.1)
+    assert record_figures["q3_reverse_base_share"] == pytest.approx(0.45)
+    assert record_figures["ib_reverse_q1_ua"] == pytest.approx(9.0)
+    assert record_figures["ib_reverse_q1r_ua"] == pytest.approx(0.7)
+    assert record_figures["vce_dc_q1_v"] == pytest.approx(0.79)
+    assert record_figures["vbc_dc_q1_v"] == pytest.approx(BASE_Q1 - 0.88 - 0.79)
+    assert record_figures["ic_peak_q2r_ma"] == pytest.approx(0.095)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_device_that_never_crosses_in_a_window_fails(tmp_path, cli, edge):
+    columns = record_columns()
+    # Q2r stays at 4 uA through one edge, under its 5 uA threshold
+    time = columns["time"]
+    window = (time >= RISE) & (time < FALL) if edge == "rise" else time >= FALL
+    columns["ic_q2r"] = np.where(window, np.minimum(columns["ic_q2r"], 4e-6),
+                                 columns["ic_q2r"])
+    path = write_wrdata(tmp_path / "edges.dat", columns)
+    status, _, err = cli(edges.main, ["--file", path, "--rise", RISE, "--fall", FALL,
+                                      "--settled", SETTLED])
+    assert status == 1 and f"Q2r on the {edge} edge never carries 5 uA" in err
 
 
 def test_missing_column_fails(tmp_path, cli):
@@ -171,7 +266,7 @@ def test_missing_column_fails(tmp_path, cli):
 
 
 def test_record_ending_before_the_fall_fails(tmp_path, cli):
-    columns = {name: values[:4000] for name, values in record_columns().items()}
+    columns = {name: values[:1400] for name, values in record_columns().items()}
     path = write_wrdata(tmp_path / "edges.dat", columns)
     status, _, err = cli(edges.main, ["--file", path, "--rise", RISE, "--fall", FALL,
                                       "--settled", SETTLED])
@@ -189,8 +284,98 @@ def test_garbled_record_fails(tmp_path, cli):
 def test_reading_outside_the_edges_fails(tmp_path, cli):
     path = write_wrdata(tmp_path / "edges.dat", record_columns())
     status, _, err = cli(edges.main, ["--file", path, "--rise", RISE, "--fall", FALL,
-                                      "--settled", 6e-6])
+                                      "--settled", 16e-6])
     assert status == 1 and "between the two edges" in err
+
+
+# ------------------------------------------------------------------------------
+# Drives
+# ------------------------------------------------------------------------------
+
+def test_edge_drive_falls_after_the_header_has_settled():
+    drive = edges_bench.DRIVES["edges"]
+    assert (drive.rise, drive.fall, drive.settled, drive.stop) == (RISE, FALL, SETTLED, STOP)
+    edges_bench.check_drive("edges", drive)
+
+
+def test_source_lines_of_the_edge_drive():
+    lines = edges_bench.source_lines(edges_bench.DRIVES["edges"])
+    assert lines[0].split()[-1] == "{vdd}"
+    assert lines[1].split() == ["Xref", "iref", "bench_reference"]
+    assert " ".join(lines[2].split()[3:]) == ("pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.5e-05 {vdd} "
+                                             "1.5001e-05 0)")
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(settled=16e-6), "follow one another"),
+    (dict(stop=14e-6), "follow one another"),
+    (dict(enable=((1e-6, 0), (2e-6, 1))), "enable must start at 0 s"),
+    (dict(supply=((0, 1), (2e-6, 0.5), (2e-6, 1))), "supply times must rise"),
+    (dict(reference=((0, 1e-4), (1e-6, float("nan")))), "not finite"),
+])
+def test_malformed_drive_fails(change, message):
+    drive = edges_bench.DRIVES["edges"]._replace(**change)
+    with pytest.raises(MeasureError, match=message):
+        edges_bench.check_drive("case", drive)
+
+
+def test_unknown_drive_fails(cli, tmp_path):
+    status, _, err = cli(edges_bench.main, ["--drive", "short_pulse", "--dir", tmp_path])
+    assert status == 1 and "no drive short_pulse" in err
+
+
+DRIVE_CASE = """\
+* drive case    sources of a drive on resistive loads
+.param vdd = 2.5
+.include {models}
+{sources}
+Xen         en level        bench_enable
+Ren         en 0            1g
+Rreference  iref 0          10k
+Rsupply     vcc 0           1k
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 6u 0 10n
+wrdata drive.dat v(vcc) v(en) v(iref)
+.endc
+.end
+"""
+
+
+def test_drive_sources_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    # supply ramps to vdd over 1 us, enable high 2 us to 4 us at 0.8 vdd,
+    # reference removed from 3 us to 5 us
+    drive = edges_bench.Drive(
+        rise=2e-6, fall=4e-6, settled=3.5e-6, stop=6e-6,
+        enable=((0, 0), (2e-6, 0), (2.001e-6, 0.8), (4e-6, 0.8), (4.001e-6, 0)),
+        supply=((0, 0), (1e-6, 1)),
+        reference=((0, 1e-4), (3e-6, 1e-4), (3.001e-6, 0), (5e-6, 0), (5.001e-6, 1e-4)))
+    edges_bench.check_drive("case", drive)
+    lines = edges_bench.source_lines(drive)
+    deck = DRIVE_CASE.format(models=ROOT / "bench" / "bench_models.spice",
+                             sources="\n".join(lines))
+    (tmp_path / "drive.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "drive.sp"], cwd=tmp_path, capture_output=True,
+                   timeout=60, check=True)
+    record = read_wrdata(tmp_path / "drive.dat")
+    time = record.column("time")
+
+    def at(column, moment):
+        return float(np.interp(moment, time, record.column(column)))
+
+    assert at("v(vcc)", 0.5e-6) == pytest.approx(1.25, abs=1e-3)
+    assert at("v(vcc)", 1.5e-6) == pytest.approx(2.5, abs=1e-3)
+    assert at("v(en)", 1.5e-6) == pytest.approx(0.0, abs=1e-3)
+    assert at("v(en)", 3e-6) == pytest.approx(2.0, abs=1e-3)
+    assert at("v(en)", 4.5e-6) == pytest.approx(0.0, abs=1e-3)
+    # 100 uA into 10 kohm beside the 1 Mohm leak from 2.5 V, then the leak alone
+    leak = 2.5 * 10e3 / 1.01e6
+    assert at("v(iref)", 2.5e-6) == pytest.approx(1.0 * 1e6 / 1.01e6 + leak, abs=1e-3)
+    assert at("v(iref)", 4e-6) == pytest.approx(leak, abs=1e-3)
+    assert at("v(iref)", 5.5e-6) == pytest.approx(1.0 * 1e6 / 1.01e6 + leak, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
