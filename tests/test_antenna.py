@@ -14,8 +14,6 @@ CASES = ROOT / "tests" / "cases"
 CLEAN = CASES / "antenna_clean.lyrdb"
 VIOLATION = CASES / "antenna_violation.lyrdb"
 
-# A 0.5 um gate whose poly runs 119 um over field, a ratio of 238 against 200
-GATE = CASES / "antenna_gate.gds"
 
 
 # ------------------------------------------------------------------------------
@@ -158,10 +156,26 @@ def test_missing_layout_fails(tmp_path, capsys):
 # The kit's deck on a known violation
 # ------------------------------------------------------------------------------
 
+def long_poly_gate(path):
+    """A 0.5 um gate whose poly runs 119 um over field, a ratio of 238 against 200."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("antenna_case")
+    cell.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 1000))
+    poly = layout.layer(5, 0)
+    cell.shapes(poly).insert(db.Box(250, -200, 750, 1200))
+    cell.shapes(poly).insert(db.Box(250, 1200, 1250, 120000))
+    layout.write(str(path))
+    return path
+
+
 def test_kit_deck_finds_the_long_poly_gate(tmp_path, capsys):
     if shutil.which(antenna.KLAYOUT) is None or not os.environ.get("PDK_ROOT"):
         pytest.fail("KLayout or the kit is missing")
-    status = antenna.main([str(GATE), "--cell", "antenna_case",
+    gate = long_poly_gate(tmp_path / "antenna_case.gds")
+    status = antenna.main([str(gate), "--cell", "antenna_case",
                            "--report", str(tmp_path / "gate.lyrdb")])
     assert status == 1
     error = capsys.readouterr().err
