@@ -308,9 +308,9 @@ On the enable edge the bias ramps for about 0.35 us while Rc1 holds the Q1
 collector a fixed drop below vcc, so Q1 passes 0.1 mA with its collector
 near the supply. On the disable edge the reference shunt collapses the bias
 in a few nanoseconds, and the open foot switch lets b3 rise before Q2 has
-turned off. The schematic edge runs (enable rising at 1 us and falling at
-5 us, peak Vce while the collector current is above 0.1 mA) gave, at tt and
-ff_hot, Q1 2.46 V and 2.59 V on the rising edge and 2.45 V and 2.57 V on the
+turned off. The edge bench on the extracted layout (enable rising at 1 us
+and falling at 5 us, peak Vce while the collector current is above 0.1 mA)
+gave, at tt and ff_hot, Q1 2.46 V and 2.59 V on the rising edge and 2.45 V and 2.57 V on the
 falling edge, Q1r 1.70 V and 1.90 V, and Q2 1.70 V and 1.93 V on the falling
 edge. Q3 stayed below 1.5 V with no reversed base current worth naming.
 
