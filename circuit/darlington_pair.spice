@@ -45,12 +45,13 @@ XQ2e    collector e1 e2e gnd    npn13G2 Nx=10
 
 * Degeneration is 3 ohm of rsil ballast and 3 ohm of shared rppd. Only half is
 * rsil, so its +3100 ppm/K moves the gain half as much over temperature. The
-* ballasts are 3 um wide for the 23 mA that Q2 draws with wcs resistors.
-XRe2a   e2a e2 gnd      rsil w=3e-6 l=5.2e-6
-XRe2b   e2b e2 gnd      rsil w=3e-6 l=5.2e-6
-XRe2c   e2c e2 gnd      rsil w=3e-6 l=5.2e-6
-XRe2d   e2d e2 gnd      rsil w=3e-6 l=5.2e-6
-XRe2e   e2e e2 gnd      rsil w=3e-6 l=5.2e-6
+* ballasts are 3.5 um wide for the RMS current at P1dB fast and hot, and
+* 6.28 um long for the 15 ohm of the kit model, end resistance included.
+XRe2a   e2a e2 gnd      rsil w=3.5e-6 l=6.28e-6
+XRe2b   e2b e2 gnd      rsil w=3.5e-6 l=6.28e-6
+XRe2c   e2c e2 gnd      rsil w=3.5e-6 l=6.28e-6
+XRe2d   e2d e2 gnd      rsil w=3.5e-6 l=6.28e-6
+XRe2e   e2e e2 gnd      rsil w=3.5e-6 l=6.28e-6
 XRe2    e2 gnd gnd      rppd w=100e-6 l=0.9e-6
 
 .ends darlington_pair

@@ -50,11 +50,11 @@ DEVICES = [
     ("Q2c",     "npn13G2", "Nx=10"),
     ("Q2d",     "npn13G2", "Nx=10"),
     ("Q2e",     "npn13G2", "Nx=10"),
-    ("Re2a",    "rsil",    "w=3u     l=5.2u"),
-    ("Re2b",    "rsil",    "w=3u     l=5.2u"),
-    ("Re2c",    "rsil",    "w=3u     l=5.2u"),
-    ("Re2d",    "rsil",    "w=3u     l=5.2u"),
-    ("Re2e",    "rsil",    "w=3u     l=5.2u"),
+    ("Re2a",    "rsil",    "w=3.5u   l=6.28u"),
+    ("Re2b",    "rsil",    "w=3.5u   l=6.28u"),
+    ("Re2c",    "rsil",    "w=3.5u   l=6.28u"),
+    ("Re2d",    "rsil",    "w=3.5u   l=6.28u"),
+    ("Re2e",    "rsil",    "w=3.5u   l=6.28u"),
     ("Re2",     "rppd",    "w=100u   l=0.9u"),
     ("Q3a",     "npn13G2", "Nx=10"),
     ("Q3b",     "npn13G2", "Nx=10"),
@@ -70,7 +70,7 @@ DEVICES = [
     ("Cf",      "cmim",    "w=1.8u   l=1.8u"),
     ("Cfb",     "cmim",    "w=105u   l=105u"),
     ("Rout",    "rsil",    "w=20u    l=17u"),
-    ("Rsi",     "rsil",    "w=1u     l=5.9u"),
+    ("Rsi",     "rsil",    "w=1u     l=4u"),
     ("Csi",     "cmim",    "w=10.3u  l=10.3u"),
     ("Rso",     "rsil",    "w=1u     l=2.43u"),
     ("Cso",     "cmim",    "w=9.9u   l=9.9u"),
@@ -438,8 +438,8 @@ def darlington_pair(half):
         hbt_emitter(q)
         metal(1, q.base.left, e1_line.bottom, q.base.right, q.base.top)
         cuts(1, q.base.left, e1_line.bottom, q.base.right, e1_line.top)
-        # ballast to emitter
-        pad = db.DBox(ballast.x - 1.0, ballast.top.bottom, ballast.x + ballast.width + 1.0, Y2 - 2.95)
+        # ballast to emitter, 5 um wide to clear the Metal3 beside it
+        pad = db.DBox(ballast.x - 0.75, ballast.top.bottom, ballast.x + ballast.width + 0.75, Y2 - 2.95)
         stack(pad.left, pad.bottom, pad.right, pad.top, 1, 3)
         metal(3, pad.left, pad.bottom, pad.right, q.emitter.top)
         # ballast to e2
@@ -697,7 +697,7 @@ def feedback(half):
     # as the Cc1 plate and the gnd bar allow, with a second drop at the core's
     # edge for Rb. It joins the Cfb plate below the Cb3a plate.
     base_drop = half.base_drop
-    base_route = db.DBox(X0 - 4.0, Y1 - 14.3, base_drop.right, Y1 + 2.8)
+    base_route = db.DBox(X0 - 4.0, top_plates["Cc1"].top + 1.75, base_drop.right, Y1 + 2.8)
     shape(METAL[6], base_route.left, base_route.bottom, base_route.right, base_route.top)
     shape(METAL[6], cfb.right - 2.0, base_route.bottom, base_route.left + 1.0, cb3a.bottom - 1.0)
     rb_drop = db.DBox(X0 + 0.5, base_drop.bottom, X0 + 3.5, base_drop.top)
