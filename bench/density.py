@@ -1,5 +1,5 @@
 # ==============================================================================
-# density.py    resistor current density at the output P1dB
+# density.py    resistor current density and Q3 base current at P1dB
 # ==============================================================================
 import math
 import re
@@ -11,8 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from measure import p1db
-from measure.flat_netlist import CELL, bench_paths, new_net, place_netlist, read_netlist, run_deck
+from measure import p1db, q3_base
+from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,
+                                  place_netlist, read_netlist, run_deck)
 from measure.signals import MeasureError, read_wrdata, run
 
 P1DB_DECK  = ROOT / "bench" / "p1db.sp"
@@ -51,6 +52,20 @@ JUDGED = [
 ]
 
 Sense = namedtuple("Sense", "name group device width_um column")
+
+# ------------------------------------------------------------------------------
+# Q3 base and divider
+# ------------------------------------------------------------------------------
+# One source stands in front of both Q3 bases, so its current is their sum,
+# and one at the vcc end of Rtop carries the divider current.
+
+B3_NET = "xcasc_b3"
+
+TERMINAL_SENSES = [
+    #  column            net        model      touching   terminals
+    (q3_base.BASE_COLUMN,    B3_NET,    "npn13g2", None,      2),
+    (q3_base.DIVIDER_COLUMN, "vcc",     "rppd",    B3_NET,    1),
+]
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -145,6 +160,25 @@ def insert_senses(netlist, judged=JUDGED):
     return senses
 
 
+def insert_terminal_senses(netlist, senses=TERMINAL_SENSES):
+    """Put a 0 V source in front of each group of terminals; return (column, vector) pairs."""
+    columns = []
+    for column, net, model, touching, terminals in senses:
+        behind = new_net(netlist, net, f"_{column}")
+        moves = move_terminals(netlist, Selector(net, model, touching), behind,
+                               f"sense {column}")
+        if len(moves) != terminals:
+            raise MeasureError(f"sense {column}: {len(moves)} {model} terminals on {net}, "
+                               f"expected {terminals}")
+        source = f"Vsense_{column}"
+        netlist.elements.append(f"{source} {net} {behind} dc 0")
+        netlist.notes.append(f"{column}: {terminals} {model} terminal(s) moved from {net} "
+                             f"to {behind} behind {source}")
+        columns.append((column, f"i(v.{INSTANCE}.{source.lower()})"))
+    columns.append((q3_base.B3_COLUMN, f"v({INSTANCE}.{B3_NET})"))
+    return columns
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -167,28 +201,29 @@ def statement(lines, keyword, source):
     return starts[0], last
 
 
-def density_deck(header, netlist_file, senses, deck=P1DB_DECK):
-    """bench/p1db.sp on the flat netlist, with the sense currents saved and written."""
+def density_deck(header, netlist_file, senses, deck=P1DB_DECK, extra=()):
+    """bench/p1db.sp on the flat netlist, with the sense currents and extra vectors written."""
     source = str(deck)
     lines = [flat_probes(line) for line in deck.read_text().splitlines()]
     if not any(re.match(rf"(?i){INSTANCE}\s.*\s{CELL}\s*$", line) for line in lines):
         raise MeasureError(f"{source}: no instance {INSTANCE} of {CELL}")
 
-    currents = [f"i(v.{INSTANCE}.vsense_{sense.name.lower()})" for sense in senses]
+    columns = [(sense.column, f"i(v.{INSTANCE}.vsense_{sense.name.lower()})")
+               for sense in senses] + list(extra)
+    vectors = [vector for _, vector in columns]
 
     first, last = statement(lines, "linearize", source)
     probes = " ".join(line.lstrip("+") for line in lines[first:last + 1]).split()[1:]
-    lines.insert(last + 1, "+ " + " ".join(currents))
+    lines.insert(last + 1, "+ " + " ".join(vectors))
 
     write, _ = statement(lines, "wrdata", source)
     if lines[write].split()[1] != RECORD:
         raise MeasureError(f"{source}: the wrdata line does not write {RECORD}")
-    lines[write] += "".join(f" {sense.column}" for sense in senses)
-    lines[write:write] = [f"let {sense.column} = {current}"
-                          for sense, current in zip(senses, currents)]
+    lines[write] += "".join(f" {column}" for column, _ in columns)
+    lines[write:write] = [f"let {column} = {vector}" for column, vector in columns]
 
     transient, _ = statement(lines, "tran", source)
-    lines.insert(transient, "save " + " ".join(probes + currents))
+    lines.insert(transient, "save " + " ".join(probes + vectors))
     return place_netlist(lines, source, header, netlist_file)
 
 
@@ -270,11 +305,14 @@ def measure(argv):
 
     netlist = read_netlist(netlist_path)
     senses = insert_senses(netlist)
+    extra = insert_terminal_senses(netlist)
     rewired = folder / f"{CELL}_density.spice"
     rewired.write_text(netlist.text())
 
-    record = run_deck(folder, "density", density_deck(header, rewired, senses), RECORD)
-    return figures_of(senses, *analyse(read_wrdata(record), senses))
+    deck = density_deck(header, rewired, senses, extra=extra)
+    record = read_wrdata(run_deck(folder, "density", deck, RECORD))
+    figures = figures_of(senses, *analyse(record, senses))
+    return figures + q3_base.analyse(record, FREQ, STEP, MEASURE, LOAD, SOURCE)
 
 
 def main(argv=None):

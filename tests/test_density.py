@@ -307,13 +307,47 @@ def test_width_that_cannot_be_read_fails(parameters, message):
 
 
 # ------------------------------------------------------------------------------
+# Q3 base and divider senses
+# ------------------------------------------------------------------------------
+
+def test_both_q3_bases_and_the_divider_top_are_sensed():
+    netlist = flat_case()
+    columns = density.insert_terminal_senses(netlist)
+    assert columns == [("ib_q3", "i(v.xdut.vsense_ib_q3)"),
+                       ("i_divider", "i(v.xdut.vsense_i_divider)"),
+                       ("v_b3", "v(xdut.xcasc_b3)")]
+    nets = nets_of(netlist)
+    assert nets["X58"][1] == nets["X59"][1] == "xcasc_b3_ib_q3"
+    assert nets["X50"] == ["vcc_i_divider", "xcasc_b3", "gnd"]
+    assert nets["X51"] == ["xcasc_b3", "xcasc_foot", "gnd"]
+    assert "Vsense_ib_q3 xcasc_b3 xcasc_b3_ib_q3 dc 0" in netlist.elements
+    assert "Vsense_i_divider vcc vcc_i_divider dc 0" in netlist.elements
+
+
+def test_one_q3_base_alone_fails():
+    text = case_text().replace("X59 c3 xcasc_b3 c2 gnd npn13g2 nx=10\n", "")
+    with pytest.raises(MeasureError, match="sense ib_q3: 1 npn13g2 terminals on xcasc_b3, "
+                                           "expected 2"):
+        density.insert_terminal_senses(parse_netlist(text, "one q3"))
+
+
+def test_missing_divider_fails():
+    text = case_text().replace("X50 vcc xcasc_b3", "X50 vcc net_7")
+    with pytest.raises(MeasureError, match="sense i_divider: no rppd terminal on net vcc "
+                                           "touching xcasc_b3"):
+        density.insert_terminal_senses(parse_netlist(text, "no divider"))
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
 def test_deck_saves_and_writes_every_sense_current(tmp_path):
-    senses = density.insert_senses(flat_case())
+    netlist = flat_case()
+    senses = density.insert_senses(netlist)
+    extra = density.insert_terminal_senses(netlist)
     lines = density.density_deck(tmp_path / "header.spice", tmp_path / "rewired.spice",
-                                 senses).splitlines()
+                                 senses, extra=extra).splitlines()
     assert lines[1:3] == [f".include {tmp_path / 'header.spice'}",
                           f".include {tmp_path / 'rewired.spice'}"]
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
@@ -322,15 +356,20 @@ def test_deck_saves_and_writes_every_sense_current(tmp_path):
     assert lines[lines.index(save) + 1].startswith("tran 5p 960n")
     assert "v(xdut.xpair_c1)" in save and "v(xdut.xbias_e2r)" in save
     assert "i(v.xdut.vsense_ballast5)" in save
+    assert "i(v.xdut.vsense_ib_q3)" in save and "v(xdut.xcasc_b3)" in save
     assert not any("xdut.xpair." in line or "xdut.xbias." in line for line in lines)
 
     linearize = lines.index(next(line for line in lines if line.startswith("linearize ")))
     assert lines[linearize + 2] == "+ " + " ".join(
-        f"i(v.xdut.vsense_{item.name})" for item in senses)
+        [f"i(v.xdut.vsense_{item.name})" for item in senses]
+        + ["i(v.xdut.vsense_ib_q3)", "i(v.xdut.vsense_i_divider)", "v(xdut.xcasc_b3)"])
     assert "let i_rc1 = i(v.xdut.vsense_rc1)" in lines
+    assert "let i_divider = i(v.xdut.vsense_i_divider)" in lines
+    assert "let v_b3 = v(xdut.xcasc_b3)" in lines
     wrdata = next(line for line in lines if line.startswith("wrdata "))
     assert wrdata.split()[:3] == ["wrdata", "p1db.dat", "src"]
-    assert wrdata.split()[-9:] == [item.column for item in senses]
+    assert wrdata.split()[-12:] == [item.column for item in senses] + ["ib_q3", "i_divider",
+                                                                      "v_b3"]
 
 
 def test_deck_without_a_wrdata_line_fails(tmp_path):
@@ -378,6 +417,10 @@ def test_command_prints_every_density(cli, tmp_path, header, monkeypatch):
     ballast = [[(0.0, scale * 1e-3 * (1 + index)) for index in range(STEPS)]
                for scale in (1.0, 1.3, 1.1, 0.9, 1.2)]
     steps_of.update({f"i_ballast{number}": steps for number, steps in enumerate(ballast, 1)})
+    # A 2 mA displacement current rides on a reversed 30 uA base current at P1dB.
+    steps_of.update({"ib_q3": [(5e-6 - 7e-6 * index, 2e-3) for index in range(STEPS)],
+                     "i_divider": [(1.0e-3 + 2e-5 * index, 0.0) for index in range(STEPS)],
+                     "v_b3": [(1.9 - 0.01 * index, 0.05) for index in range(STEPS)]})
 
     def simulated(folder, name, deck, record):
         (folder / f"{name}.sp").write_text(deck)
@@ -389,12 +432,22 @@ def test_command_prints_every_density(cli, tmp_path, header, monkeypatch):
     assert status == 0, err
     assert list(figures) == ["rf_ma_um", "rout_ma_um", "ballast_ma_um", "r1_ma_um", "rc1_ma_um",
                              "op1db_dbm", "rf_rms_ma", "rout_rms_ma", "ballast_rms_ma",
-                             "r1_rms_ma", "rc1_rms_ma"]
+                             "r1_rms_ma", "rc1_rms_ma", "q3_base_share", "q3_base_ua",
+                             "divider_ma", "b3_shift_mv", "q3_base_pin_dbm"]
     assert figures["rf_ma_um"] == pytest.approx(1e3 * at_p1db(RF_STEPS) / 4.0, abs=1e-4)
     assert figures["rout_ma_um"] == pytest.approx(1e3 * at_p1db(RC1_STEPS) / 20.0, abs=1e-4)
     assert figures["ballast_ma_um"] == pytest.approx(1e3 * at_p1db(ballast[1]) / 3.0, abs=1e-4)
     assert figures["r1_ma_um"] == pytest.approx(1e3 * at_p1db(RF_STEPS) / 4.0, abs=1e-4)
     assert figures["rc1_ma_um"] == pytest.approx(1e3 * at_p1db(RC1_STEPS) / 3.0, abs=1e-4)
     assert figures["ballast_rms_ma"] == pytest.approx(1e3 * at_p1db(ballast[1]), abs=1e-4)
+    # P1dB lies half way between steps 5 and 6, and either may be the nearer.
+    powers = [dbm(level / 2) for level in levels()]
+    step = min(range(STEPS), key=lambda index: abs(powers[index] - figures["q3_base_pin_dbm"]))
+    assert step in (BELOW, BELOW + 1)
+    assert figures["q3_base_pin_dbm"] == pytest.approx(powers[step], abs=1e-3)
+    assert figures["q3_base_ua"] == pytest.approx(5.0 - 7.0 * step, abs=1e-3)
+    assert figures["q3_base_share"] == pytest.approx(
+        15 * (5e-6 - 7e-6 * step) / (1.0e-3 + 2e-5 * step), abs=1e-3)
+    assert figures["b3_shift_mv"] == pytest.approx(-10.0 * step, abs=1e-3)
     assert (tmp_path / "gain_block_density.spice").exists()
     assert "i(v.xdut.vsense_rc1)" in (tmp_path / "density.sp").read_text()

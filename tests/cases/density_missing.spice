@@ -16,9 +16,11 @@ X44 xfb_si in gnd rsil l=5.9u w=1u
 X47 xpair_b1 base gnd rsil l=0.6u w=2u
 X48 emitter__ xpair_e2 gnd rsil l=5.2u w=3u
 X50 vcc xcasc_b3 gnd rppd l=4.5u w=2u b=0
+X51 xcasc_b3 xcasc_foot gnd rppd l=14.2u w=2u b=0
 X54 c2 xpair_e1 emitter____ gnd npn13g2 nx=10
 X55 xpair_c1 xpair_b1 xpair_e1 gnd npn13g2 nx=10
 X58 c3 xcasc_b3 c2 gnd npn13g2 nx=10
+X59 c3 xcasc_b3 c2 gnd npn13g2 nx=10
 X61 c2 xpair_e1 emitter___ gnd npn13g2 nx=10
 X62 c2 xpair_e1 emitter__ gnd npn13g2 nx=10
 X63 c2 xpair_e1 emitter gnd npn13g2 nx=10
