@@ -236,8 +236,8 @@ estimated wire loads), a smaller capacitor than the first circuit's 20 fF.
 
 The review also found the 2 um rsil ballasts at 2.29 mA/um with wcs
 resistors and fast HBTs at 85 C, where Q2 draws 22.9 mA, against about
-2 mA/um for rsil. They are 3 um wide and 5.2 um long now, still 15 ohm,
-at 1.5 mA/um.
+2 mA/um for rsil. They were made 3 um wide and 5.2 um long, still 15 ohm,
+at 1.5 mA/um. Entry 31 widens them again.
 
 17. Q2 emitter nets unnamed after extraction
 --------------------------------------------
@@ -435,3 +435,130 @@ the amplifier keeps the enable and power switch of the signed-off design,
 and the edge rows that the clamp was to mend (edge_rise_q1, edge_fall_q1,
 edge_fall_q2, edge_rise_q1r, edge_fall_q1r) stay in the pending list with
 their extracted figures.
+
+27. A sequenced collector supply for the followers
+--------------------------------------------------
+
+The clamps of entries 22 and 23 failed on their own rating (entry 26), and
+a clamp level taken from the reference node does not hold over the corners.
+Any device that pulls c1 down through Rc1 starts to conduct with about vcc
+across it. The followers are instead kept from conducting while their
+collectors are high. Rc1 and Rc1r hang from the net feed, which an sg13_hv
+PMOS header (1000 um, 6.6 ohm at tt and 9.2 ohm at ss_hot) connects to vcc.
+On the rising enable the header's gate falls from vcc through 300 kohm of
+rhigh into 2.4 pF, and reaches a tenth of vcc 2.4 us (skew_hot) to 5.9 us
+(ss_cold) later. The bias therefore settles first with Q1 and Q1r saturated
+at a few millivolts of Vce, and their collectors then rise to the settled
+point with the emitters already biased. A 1 um by 2 um NMOS holds feed low
+while the header is off, because the off header leaks enough to float c1 to
+vcc. On the falling enable the header opens within nanoseconds, c1
+collapses through Q1's own current into Cc1, the weak reference shunt
+(1 um, about 0.33 mA) takes the bias down over about 80 ns, and the divider
+foot opens on a delayed-off enable 159 ns to 238 ns after the enable falls,
+once Q2 is off. Rc1 is shortened to 185 ohm and Rc1r to 3.26 kohm by the
+header's drop, so Vce1 at DC and at compression stays where it was.
+
+Q2r is not mended by the header, because the saturated Q1r's base current
+holds the reference up while Q2r conducts its first microamperes with its
+collector near the reference. Its 5.6 kohm level shift is now an sg13_hv
+NMOS (40 um) whose gate is the Q1r base, so c2r sits a threshold below b1r
+and stays low while Q1r is saturated. A 780 kohm rhigh across the NMOS keeps
+c2r defined for the operating point, which failed at ss_cold without it in
+the bias_step bench. Settled, Q2r now sits at 0.58 V to 0.75 V.
+
+The schematic study (enable rising at 1 us and falling at 16 us, peak Vce
+while the collector current is above 0.1 mA for Q1, Q2 and Q3 and above
+5 uA for Q1r and Q2r) gave Q1 at most 1.05 V, Q2 1.36 V, Q1r 1.30 V, Q2r
+0.88 V and Q3 2.10 V over both edges at the five corners, with the Q3
+reversed base current at most 49 uA against a fifteenth of the divider
+current. An enable pulse of 1 us, a re-enable 100 ns after the fall and
+vcc ramps of 2 us with the enable high and low held the same figures. The
+power-down current was 0.03 uA to 0.17 uA, start-up 1.2 us to 2.1 us for
+the output current and 0.6 us to 2.8 us for Vce1, S21 moved by less than
+0.005 dB, and DC power at tt rose from 60.60 mW to 60.74 mW. All figures
+are from schematic study decks of 2026-12-23 outside the repository. The
+extracted figures are those of the edges and startup rows.
+
+28. The header does not follow the reference
+--------------------------------------------
+
+With the enable high and the reference removed (the bench's 1 Mohm to 0 V
+kept), Q1 and Q1r hold themselves on by avalanche at 1.61 V to 1.82 V and
+1.70 V to 1.85 V, as in the circuit before the header. Their reversed base
+currents hold the reference node near 1.2 V. Three detectors that turn the
+header off when the reference is lost were run at the five corners on the
+schematic.
+
+1. One voltage threshold on the reference node. With the header off and
+   the reference present the node sits at 1.17 V to 1.37 V, because the
+   reference flows through Rb into the saturated Q1 base, and with the
+   reference lost and the header on it falls only to 1.18 V to 1.26 V.
+   No single threshold tells the two apart.
+2. A threshold with hysteresis keyed to the header gate (nine devices). A
+   long-channel NMOS gave an on-state threshold of 1.47 V to 1.55 V over
+   the corners and a switched second device lowered it to 0.88 V to 0.99 V
+   while the header was off. The detector pulled its output with about
+   1 uA, so the header opened 100 ns to 200 ns after the loss, after Q1r
+   had reached 1.42 V at ff_hot. The edges case also stopped the solver at
+   ff_hot.
+3. The on-state detector moved to the Q1r emitter, which falls faster
+   against its margin (nine devices). It held every device within its
+   rating in every study case at the five corners (Q1r at most 1.37 V at
+   ff_hot after the loss) and delayed start-up by 0.5 us, but the enabled
+   operating point failed to converge at ss_hot or, with small size
+   changes, at other corners, unless the bench set a shunt conductance or
+   a nodeset.
+
+None is built. The datasheet states the order as an operating condition:
+the reference is present before the enable rises and stays present while
+it is high. The case is a row of the reference-loss bench with its figures
+in the pending list.
+
+29. A supply dip past the header gate driver's rating
+-----------------------------------------------------
+
+A vcc dip to 0 V in 100 ns with the enable held high by its own driver
+took the gate-to-drain voltage of Mgp, the PMOS that pulls the header gate
+to vcc, to 5.12 V at ff_hot, against the 3.0 V of the kit's model cards.
+The header gate is coupled to vcc through its ramp capacitor, so it falls
+to about -2.6 V with the supply, while Mgp's gate stayed at the enable
+level. Mgp is now driven from the enable inverted twice inside the vcc
+domain (two added devices), so its gate falls with vcc. Its largest
+voltage in the dip is then 2.63 V (ff_hot), and every other figure of the
+study is unchanged. Schematic study decks of 2026-12-23 outside the
+repository.
+
+30. Q3 base current at compression
+----------------------------------
+
+At the step of the p1db bench nearest P1dB, Q3 draws a forward base current
+of 95 uA (skew_hot) to 335 uA (ss_hot) on average over the analysed window,
+2.7 (tt) and 4.5 (ss_hot) fifteenths of the divider current, and b3 falls
+by up to 131 mV. Q3 saturates at the troughs of the output swing, which is
+what compresses the amplifier. A stiffer divider was tried on the extracted
+netlist by widening Rtop and Rbot.
+
+1. Twice the divider current at tt: 251 uA, 1.74 fifteenths.
+2. Three times at tt: 260 uA, 1.24 fifteenths.
+3. Six times (5.6 mA), with the foot switch six times wider, at ss_hot:
+   657 uA, 1.76 fifteenths, against 335 uA and 4.52 with the present
+   divider.
+
+A stiffer b3 lets Q3 saturate deeper, so its base current grows about as
+fast as the divider current. The row stays in the pending list with these
+figures. The step nearest P1dB at tt lies close to the midpoint between two
+steps (-0.94 dBm between -2 dBm and 0 dBm), so the figure can move by a
+factor of several with a small shift of P1dB.
+
+31. Stability to 100 GHz and the ballast density
+------------------------------------------------
+
+mu to 100 GHz with the drawn paths' parasitics was 1.045 at ff_hot, at its
+minimum near 50 GHz with both ports close to lossless. The input damper's
+rsil is now 4.0 um long (36 ohm at 27 C, was 50 ohm), which gives 1.060 at
+ff_hot and 1.066 to 1.107 at the other corners, for S11 of -13.24 dB and a
+bandwidth of 11.19 GHz at ss_hot. The Q2 ballasts carried 2.14 mA/um at
+P1dB at ff_hot. They are now 3.5 um by 6.28 um, 15.06 ohm at typical
+against 15.05 ohm before (the rsil model's end resistance does not scale
+with width), and carry 1.83 mA/um. Extracted, signoff sim runs of
+2026-12-23.
