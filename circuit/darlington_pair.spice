@@ -2,7 +2,7 @@
 * darlington_pair.spice    follower and degenerated gain stage
 * ==============================================================================
 
-.subckt darlington_pair base collector vcc gnd
+.subckt darlington_pair base collector feed gnd
 
 * ------------------------------------------------------------------------------
 * Follower
@@ -15,10 +15,11 @@ XQ1b    c1 b1 e1 gnd    npn13G2 Nx=10
 * base stopper, about 7 ohm, damps the follower's negative input resistance
 XRs1    base b1 gnd     rsil w=2e-6 l=0.6e-6
 
-* Collector feed, 192 ohm of rsil. Its drop grows with temperature and tracks
-* the falling base, so Vce1 at compression stays near 1.32 V fast and hot while
-* the forward Vbc stays under 0.3 V at ss_hot, where rsil is high and hot.
-XRc1    vcc c1 gnd      rsil w=3e-6 l=81.55e-6
+* Collector feed, 185 ohm of rsil below the 7 ohm header. Its drop grows with
+* temperature and tracks the falling base, so Vce1 at compression stays near
+* 1.32 V fast and hot while the forward Vbc stays under 0.3 V at ss_hot, where
+* rsil is high and hot.
+XRc1    feed c1 gnd     rsil w=3e-6 l=78.6e-6
 * collector bypass, 10 pF, 16 ohm damper, c1 is an AC ground so Cbc1 is not Miller multiplied
 XRd1    c1 cd1 gnd      rsil w=4e-6 l=8e-6
 XCc1    cd1 gnd         cap_cmim w=82e-6 l=82e-6
