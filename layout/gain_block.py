@@ -33,13 +33,15 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gain_block.gds"
 # ------------------------------------------------------------------------------
 # A cap_cmim above the kit's 5625 um2 per device (MIM.g) is drawn as two plates
 # in parallel with the same total area, which LVS merges back into one device.
+# Rshift is drawn as two halves in series, folded so that both of its ends
+# come back to the bias strip, and LVS merges them in the same way.
 
 DEVICES = [
     # device    PCell      parameters
     ("Q1a",     "npn13G2", "Nx=10"),
     ("Q1b",     "npn13G2", "Nx=10"),
     ("Rs1",     "rsil",    "w=2u     l=0.6u"),
-    ("Rc1",     "rsil",    "w=3u     l=81.55u"),
+    ("Rc1",     "rsil",    "w=3u     l=78.6u"),
     ("Rd1",     "rsil",    "w=4u     l=8u"),
     ("Cc1",     "cmim",    "w=82u    l=82u"),
     ("Rs1hf",   "rsil",    "w=4u     l=1u"),
@@ -75,18 +77,33 @@ DEVICES = [
     ("Rso",     "rsil",    "w=1u     l=2.43u"),
     ("Cso",     "cmim",    "w=9.9u   l=9.9u"),
     ("Q1r",     "npn13G2", "Nx=1"),
-    ("Rc1r",    "rppd",    "w=0.5u   l=6.27u"),
+    ("Rc1r",    "rppd",    "w=0.5u   l=6.01u"),
     ("Rb1r",    "rppd",    "w=0.5u   l=155u"),
     ("R1r",     "rppd",    "w=0.5u   l=8.98u"),
     ("Q2r",     "npn13G2", "Nx=1"),
     ("Re2r",    "rsil",    "w=0.5u   l=122.5u"),
-    ("Rshift",  "rppd",    "w=0.5u   l=10.63u"),
+    ("Mshift",  "nmosHV",  "w=40u    l=0.45u  ng=4"),
+    ("Rshift",  "rhigh",   "w=0.5u   l=300u"),
     ("Rb",      "rppd",    "w=0.5u   l=7.5u"),
     ("Cref",    "cmim",    "w=81.6u  l=81.6u"),
     ("Minvp",   "pmosHV",  "w=2u     l=0.45u  ng=1"),
     ("Minvn",   "nmosHV",  "w=1u     l=0.45u  ng=1"),
-    ("Mshunt",  "nmosHV",  "w=4u     l=0.45u  ng=1"),
+    ("Mshunt",  "nmosHV",  "w=1u     l=0.45u  ng=1"),
+    ("Mchg",    "pmosHV",  "w=4u     l=0.45u  ng=1"),
+    ("Mdis",    "nmosHV",  "w=1u     l=0.45u  ng=1"),
+    ("Rdly",    "rppd",    "w=0.5u   l=160u"),
+    ("Cdly",    "cmim",    "w=44u    l=44u"),
+    ("Mb1p",    "pmosHV",  "w=2u     l=0.45u  ng=1"),
+    ("Mb1n",    "nmosHV",  "w=1u     l=0.45u  ng=1"),
+    ("Mb2p",    "pmosHV",  "w=8u     l=0.45u  ng=1"),
+    ("Mb2n",    "nmosHV",  "w=4u     l=0.45u  ng=1"),
     ("Mfoot",   "nmosHV",  "w=100u   l=0.45u  ng=10"),
+    ("Mgp",     "pmosHV",  "w=8u     l=0.45u  ng=1"),
+    ("Mgn",     "nmosHV",  "w=1u     l=0.45u  ng=1"),
+    ("Rramp",   "rhigh",   "w=0.5u   l=115u"),
+    ("Cramp",   "cmim",    "w=40u    l=40u"),
+    ("Mhead",   "pmosHV",  "w=1000u  l=0.45u  ng=100"),
+    ("Mkeep",   "nmosHV",  "w=1u     l=2u     ng=1"),
 ]
 
 # ------------------------------------------------------------------------------
@@ -120,7 +137,8 @@ CURRENT_MA = {
     "c2":   19.5,    # Q2 collectors into the Q3 emitters, 3.9 mA a device
     "c3":   19.5,    # Q3 collectors through Rout
     "e1":   3.9,     # Q1 emitters into R1
-    "vcc":  5.5,     # on-chip supply: Rc1, divider, replica, inverter
+    "vcc":  5.5,     # on-chip supply: header, divider, replica, inverter
+    "feed": 4.3,     # Rc1 and Rc1r below the header
 }
 
 # ------------------------------------------------------------------------------
@@ -257,9 +275,11 @@ class Hbt(Part):
 class Resistor(Part):
     """Resistor body with its lower left corner at (x, y), along x when lying."""
 
-    def __init__(self, name, x, y, lying=False):
+    def __init__(self, name, x, y, lying=False, pieces=1):
         pcell, values = params(name)
         values = dict(values, b=0)
+        if pieces > 1:
+            values["l"] = f"{microns(values['l']) / pieces:g}u"
         self.width = microns(values["w"])
         self.length = microns(values["l"])
         if lying:
@@ -556,14 +576,14 @@ def darlington_pair(half):
     metal(5, cs1hf.left, cc1.top - 1.0, cs1hf.right, cs1hf.bottom + 1.0)
     metal(5, XC + 30.0, cc1.top - 2.0, XC + 36.0, gnd_m5.bottom + 1.0)
 
-    # Rc1 supply end, for the vcc branch of the bias strip
-    vcc_rc1 = db.DBox(rc1.x, rc1.bottom.bottom - 1.3, rc1.x + rc1.width, rc1.bottom.top)
-    metal(1, vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top)
-    rated_cuts("c1", stack(vcc_rc1.left, vcc_rc1.bottom, vcc_rc1.right, vcc_rc1.top, 1, 4))
+    # Rc1 supply end, for the header's feed from the power switch
+    feed_rc1 = db.DBox(rc1.x, rc1.bottom.bottom - 1.3, rc1.x + rc1.width, rc1.bottom.top)
+    metal(1, feed_rc1.left, feed_rc1.bottom, feed_rc1.right, feed_rc1.top)
+    rated_cuts("c1", stack(feed_rc1.left, feed_rc1.bottom, feed_rc1.right, feed_rc1.top, 1, 4))
 
     half.add(q2=q2, re2=re2, ballasts=ballasts, c2_bus=c2_bus, e1_line=e1_line, riser=riser,
              gnd_strap=gnd_strap, gnd_m5=gnd_m5, q1a=q1a, q1b=q1b, rs1=rs1, base_bar=base_bar,
-             base_drop=base_drop, cc1=cc1, rc1=rc1, vcc_rc1=vcc_rc1, rd1=rd1, cs1hf=cs1hf,
+             base_drop=base_drop, cc1=cc1, rc1=rc1, feed_rc1=feed_rc1, rd1=rd1, cs1hf=cs1hf,
              e2_strip=e2_strip, e1_sheet=e1_sheet)
 
 
@@ -784,13 +804,10 @@ def replica(bx, by, half):
     metal(1, half.rb_drop.right - 0.5, rb.top.bottom, rb.top.right, rb.top.top)
 
     # Replica resistors in the bias strip
-    rshift = Resistor("Rshift", bx + 13.0, by + 40.0)
     rc1r = Resistor("Rc1r", bx + 17.75, by + 42.0)
     r1r = Resistor("R1r", bx + 22.25, by + 38.0)
 
     metal(3, line_c2r[0], track_c2r[0], lane_c2r[1], track_c2r[1])
-    metal(3, line_c2r[0], rshift.top.bottom, line_c2r[1], track_c2r[1])
-    stack(rshift.top.left, rshift.top.bottom, rshift.top.right, rshift.top.top + 0.6, 1, 3)
     metal(2, q1r.x + 1.6, track_c1r[0], line_c1r[1], track_c1r[1])
     metal(2, line_c1r[0], rc1r.top.bottom, line_c1r[1], track_c1r[1])
     stack(rc1r.top.left, rc1r.top.bottom, rc1r.top.right, rc1r.top.top + 0.6, 1, 2)
@@ -804,8 +821,6 @@ def replica(bx, by, half):
     metal(4, rb.bottom.left, track_ref[0], line_ref[1], track_ref[1])
     stack(line_ref[0], track_ref[0], line_ref[1], track_ref[1], 2, 4)
     metal(2, line_ref[0], by + 0.4, line_ref[1], track_ref[1])
-    stack(rshift.bottom.left, rshift.bottom.bottom - 0.9, rshift.bottom.right, rshift.bottom.top, 1, 2)
-    metal(2, rshift.bottom.left, rshift.bottom.bottom - 0.9, line_ref[1], rshift.bottom.top)
 
     cref = capacitor("Cref", half.XR, by, half.right_plate)
     rb1r = Resistor("Rb1r", X1 + 1.0, by + 1.6)
@@ -825,23 +840,107 @@ def replica(bx, by, half):
     metal(4, rb1r.top.left, rb1r.top.bottom, lane_b1r[1], rb1r.top.top + 0.6)
     metal(4, lane_b1r[0], track_b1r[0], lane_b1r[1], rb1r.top.top + 0.6)
 
-    return SimpleNamespace(q1r=q1r, q2r=q2r, re2r=re2r, rc1r=rc1r, r1r=r1r, rshift=rshift,
-                           cref=cref, line_ref=line_ref)
+    # Level shift: Mshift in the strip, its gate from the b1r track
+    mshift = Mos("Mshift", bx + 3.0, by + 60.0)
+    gates = mshift.gates
+    shape(POLY, gates[0].left, gates[0].top, bx + 8.415, gates[0].top + 0.4)
+    b1r_gate = gate_contact(bx + 8.19, gates[0].top)
+    via_up(b1r_gate, 3)
+    metal(3, b1r_gate.left, b1r_gate.bottom, b1r_gate.right, track_b1r[1])
+    Part("ptap", bx + 0.6, by + 62.0, "ptap1", {})
+    stack(bx + 0.74, by + 62.09, bx + 1.24, by + 62.69, 1, 5)
+
+    # Mshift drains to ref above the gate bar, sources to c2r below
+    drains, sources = mshift.strips[1::2], mshift.strips[0::2]
+    ref_bar = db.DBox(drains[0].left, by + 71.2, drains[-1].right, by + 72.0)
+    for strip in drains:
+        metal(1, strip.left, strip.top, strip.right, ref_bar.bottom)
+    stack(ref_bar.left, ref_bar.bottom, ref_bar.right, ref_bar.top, 1, 4)
+    metal(4, ref_bar.left, ref_bar.bottom, line_ref[1], ref_bar.top)
+    stack(line_ref[0], ref_bar.bottom, line_ref[1], ref_bar.top, 2, 4)
+    c2r_bar = db.DBox(sources[0].left, by + 58.4, sources[-1].right, by + 59.2)
+    for strip in sources:
+        metal(1, strip.left, c2r_bar.top, strip.right, strip.bottom)
+    stack(c2r_bar.left, c2r_bar.bottom, c2r_bar.right, c2r_bar.top, 1, 3)
+    metal(3, c2r_bar.left, c2r_bar.bottom, line_c2r[1], c2r_bar.top)
+
+    # Rshift lies under the power switch in two halves, joined at their left
+    # ends. The c2r line runs down past the foot bar on Metal2.
+    halves = [Resistor("Rshift", bx - 131.5, by + y, lying=True, pieces=2) for y in (-23.0, -24.5)]
+    upper, lower = halves
+    metal(1, upper.bottom.left, lower.bottom.bottom, upper.bottom.right, upper.bottom.top)
+    metal(3, line_c2r[0], by + 20.6, line_c2r[1], track_c2r[1])
+    stack(line_c2r[0], by + 20.6, line_c2r[1], by + 21.6, 2, 3)
+    metal(2, line_c2r[0], lower.top.bottom, line_c2r[1], by + 21.6)
+    c2r_end = db.DBox(lower.top.left, lower.top.bottom, lower.top.right + 0.5, lower.top.top)
+    stack(c2r_end.left, c2r_end.bottom, c2r_end.right, c2r_end.top, 1, 2)
+    metal(2, line_c2r[0], c2r_end.bottom, c2r_end.right, c2r_end.top)
+    ref_end = db.DBox(upper.top.left, upper.top.bottom, upper.top.right + 0.5, upper.top.top)
+    stack(ref_end.left, ref_end.bottom, ref_end.right, ref_end.top, 1, 2)
+
+    return SimpleNamespace(q1r=q1r, q2r=q2r, re2r=re2r, rc1r=rc1r, r1r=r1r, mshift=mshift,
+                           cref=cref, line_ref=line_ref, ref_end=ref_end)
 
 
 # ------------------------------------------------------------------------------
-# Power switch: enable inverter, reference shunt, divider foot, vcc and foot lanes
+# Power switch: foot switch, enable logic, collector header and its ramp
 # ------------------------------------------------------------------------------
-# Devices are placed from the strip's lower left corner. Left of the replica
-# lines the strip is free from 25 um up to the band, for further small devices.
+# Devices are placed from the strip's lower left corner. The foot switch stays
+# in the strip. The header, its gate drive and the delayed-off enable take a
+# row under the whole cell: Cdly under the left column, Cramp under the right
+# one, the header under Rc1's supply end, and the logic between the header and
+# Cramp, P devices over N devices with their gates joined in a band between.
+# Left of the replica lines the strip is free from 25 um up to Mshift.
 
 SWITCH = {
-    # device    x       y
-    "Mfoot":  (1.0,   8.0),
-    "Minvn":  (12.0,  8.0),
-    "Mshunt": (15.5,  8.0),
-    "Minvp":  (12.0,  21.0),
+    # device    x         y
+    "Mfoot":  (1.0,     8.0),
+    "Mhead":  (-101.0,  -13.4),
+    "Mkeep":  (-15.0,   -9.0),
+    "Mchg":   (2.0,     -8.6),
+    "Mdis":   (2.0,     -18.0),
+    "Mb1p":   (6.0,     -6.6),
+    "Mb1n":   (6.0,     -18.0),
+    "Mb2p":   (10.0,    -12.6),
+    "Mb2n":   (10.0,    -18.0),
+    "Mshunt": (19.5,    -18.0),
+    "Minvp":  (27.0,    -6.6),
+    "Minvn":  (27.0,    -18.0),
+    "Mgp":    (31.5,    -12.6),
+    "Mgn":    (31.5,    -18.0),
 }
+
+CAP_ROW    = 22.2       # Cdly and Cramp, from their lower edge to the strip's
+PLATE_ROW  = 19.0       # plate length of Cdly and Cramp
+GATE_BAND  = -13.9      # joined gates of the logic, contact pads from here
+
+
+def tab(strip, side):
+    """Metal1 tab beside a source or drain strip with a Via1 column; returns the Metal2 column."""
+    if side > 0:
+        metal(1, strip.right, strip.bottom, strip.right + 0.7, strip.top)
+        column = (strip.right + 0.25, strip.right + 0.7)
+    else:
+        metal(1, strip.left - 0.7, strip.bottom, strip.left, strip.top)
+        column = (strip.left - 0.7, strip.left - 0.25)
+    cuts(1, column[0], strip.bottom, column[1], strip.top)
+    return column
+
+
+def band_contact(device_p, device_n):
+    """Joins the gates of one logic column with poly and puts a contact in the band."""
+    gate = (device_n or device_p).gates[0]
+    bottom = device_n.gates[0].top if device_n else GATE_BAND
+    top = device_p.gates[0].bottom if device_p else GATE_BAND + 0.6
+    shape(POLY, gate.left, bottom, gate.right, top)
+    return gate_contact(gate.center().x, GATE_BAND)
+
+
+def via_up(contact, level):
+    """Via stack from a contact's Metal1 pad up to the given level, each pad long enough for M2.d."""
+    stack(contact.left, contact.bottom, contact.right, contact.top, 1, level)
+    for metal_level in range(2, level + 1):
+        metal(metal_level, contact.left, contact.bottom - 0.1, contact.right, contact.top + 0.1)
 
 
 def power_switch(bx, by, half, bias):
@@ -849,19 +948,20 @@ def power_switch(bx, by, half, bias):
     vcc_lane, foot_lane = half.lane_vcc, half.lane_foot
     line_ref = bias.line_ref
 
-    shape(THICKOX, bx + 0.4, by + 5.2, bx + 18.0, by + 19.4)
     devices = {name: Mos(name, bx + dx, by + dy) for name, (dx, dy) in SWITCH.items()}
-    mfoot, minvn, mshunt, minvp = (devices[name] for name in ("Mfoot", "Minvn", "Mshunt", "Minvp"))
-    ntap = Part("ntap", bx + 15.0, by + 21.5, "ntap1", {"w": "1u", "l": "1u"})
-    shape(NWELL, bx + 11.38, by + 20.38, bx + 16.5, by + 23.62)
+    mfoot, mhead, mkeep = devices["Mfoot"], devices["Mhead"], devices["Mkeep"]
+    mchg, mdis, mb1p, mb1n = (devices[name] for name in ("Mchg", "Mdis", "Mb1p", "Mb1n"))
+    mb2p, mb2n, mshunt = devices["Mb2p"], devices["Mb2n"], devices["Mshunt"]
+    minvp, minvn, mgp, mgn = (devices[name] for name in ("Minvp", "Minvn", "Mgp", "Mgn"))
+    shape(THICKOX, bx + 0.4, by + 5.2, bx + 12.3, by + 19.4)
 
-    # Sources and substrate taps
-    sources = mfoot.strips[0::2] + [minvn.strips[0], mshunt.strips[0]]
+    # Foot switch sources and substrate taps
+    sources = mfoot.strips[0::2]
     for strip in sources:
         metal(1, strip.left, by + 7.3, strip.right, strip.bottom)
-    gnd_bar = db.DBox(sources[0].left, by + 6.2, sources[-1].right, by + 7.3)
+    gnd_bar = db.DBox(sources[0].left, by + 6.2, bx + 10.3, by + 7.3)
     stack(gnd_bar.left, gnd_bar.bottom, gnd_bar.right, gnd_bar.top, 1, 5)
-    for x in (bx + 1.5, bx + 5.5, bx + 9.5, bx + 14.5):
+    for x in (bx + 1.5, bx + 5.5, bx + 9.5):
         Part("ptap", x, by + 3.6, "ptap1", {})
         metal(1, x + 0.14, by + 3.69, x + 0.64, gnd_bar.bottom)
     # The Metal5 sheet is split in two to stay under the 30 um width that needs
@@ -887,59 +987,205 @@ def power_switch(bx, by, half, bias):
     metal(3, rbot.top.left, rbot.top.bottom, foot_lane[1], rbot.top.top + 0.9)
     stack(foot_lane[0], rbot.top.bottom, foot_lane[1], rbot.top.top + 0.9, 3, 4)
 
-    # en gates
-    shape(POLY, mfoot.gates[0].left, mfoot.gates[0].top, bx + 10.525, mfoot.gates[0].top + 0.4)
-    en_foot = gate_contact(bx + 10.3, mfoot.gates[0].top)
-    en_inv = gate_contact(minvn.gates[0].center().x, minvn.gates[0].top)
-    en_p = gate_contact(minvp.gates[0].center().x, minvp.gates[0].bottom - 0.6)
-    en_line = (bx + 10.05, bx + 10.55)
-    metal(2, en_line[0], en_inv.bottom, en_line[1], en_p.top)
-    for contact in (en_foot, en_inv, en_p):
-        cuts(1, contact.left, contact.bottom, contact.right, contact.top)
-        metal(2, en_line[0], contact.bottom, contact.right, contact.top)
-    label(2, "en", (en_line[0] + en_line[1]) / 2, by + 14.0)
+    # ------------------------------------------------------------------
+    # Header row
+    # ------------------------------------------------------------------
+    cap_y = by - CAP_ROW
+    cdly = capacitor("Cdly", half.x0 + 2.9, cap_y, round(size("Cdly", "w") ** 2 / PLATE_ROW, 2))
+    cramp = capacitor("Cramp", half.XR, cap_y, round(size("Cramp", "w") ** 2 / PLATE_ROW, 2))
+    rdly = Resistor("Rdly", half.x0 + 2.0, by - 21.4, lying=True)
+    rramp = Resistor("Rramp", cramp.right + 1.04 - size("Rramp", "l"), by - 21.4, lying=True)
 
-    # disable net
-    for device in (minvn, minvp):
-        strip = device.strips[1]
-        metal(1, strip.right, strip.bottom, strip.right + 0.7, strip.top)
-        cuts(1, strip.right + 0.25, strip.bottom, strip.right + 0.7, strip.top)
-    dis_line = (minvn.strips[1].right + 0.25, minvn.strips[1].right + 0.7)
-    metal(2, dis_line[0], minvn.strips[1].bottom, dis_line[1], minvp.strips[1].top)
-    shunt_gate = gate_contact(mshunt.gates[0].center().x, mshunt.gates[0].top)
-    cuts(1, shunt_gate.left, shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
-    metal(2, dis_line[0], shunt_gate.bottom, shunt_gate.right, shunt_gate.top)
-
-    # Mshunt drain
-    strip = mshunt.strips[1]
-    metal(1, strip.right, strip.bottom, strip.right + 0.64, strip.top)
-    cuts(1, strip.right + 0.24, strip.bottom + 2.0, strip.right + 0.64, strip.bottom + 3.0)
-    metal(2, strip.right + 0.24, strip.bottom + 2.0, line_ref[1], strip.bottom + 3.0)
-
-    # vcc port, lane and branches
-    rtop, rc1r, vcc_rc1 = half.rtop, bias.rc1r, half.vcc_rc1
-    rated("vcc", 4, vcc_lane[1] - vcc_lane[0])
-    source = minvp.strips[0]
+    # Header: drains up to the feed bar, sources down to the vcc bar, gates
+    # joined under the device
+    strips = mhead.strips
+    feed_bar = db.DBox(mhead.x, by - 2.9, bx - 8.66, by - 0.5)
+    for strip in strips[1::2]:
+        metal(1, strip.left, strip.top, strip.right, feed_bar.bottom)
+    rated("feed", 2, feed_bar.height(),
+          stack(feed_bar.left, feed_bar.bottom, feed_bar.right, feed_bar.top, 1, 4))
+    # The bar widens upwards under the Cc1 plate, where Metal2 to Metal4 are
+    # free, to keep the header's drop in the wiring under 0.1 ohm.
+    for level in (2, 3, 4):
+        metal(level, cc1.left - 7.0, feed_bar.top, feed_bar.right, by + 4.5)
+    vcc_bar = db.DBox(strips[0].left, by - 16.6, strips[-1].right, by - 14.4)
+    for strip in strips[0::2]:
+        metal(1, strip.left, vcc_bar.top, strip.right, strip.bottom)
+    stack(vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top, 1, 5)
+    vcc_plate = db.DBox(vcc_bar.left, vcc_bar.bottom, vcc_bar.right, by - 1.0)
+    metal(5, vcc_plate.left, vcc_plate.bottom, vcc_plate.right, vcc_plate.top)
+    rated("vcc", 5, vcc_plate.height())
+    label(5, "vcc", vcc_plate.center().x, vcc_plate.center().y)
+    gates = mhead.gates
+    shape(POLY, gates[0].left, gates[0].bottom - 0.4, strips[-1].right + 0.855, gates[0].bottom)
+    head_gate = gate_contact(strips[-1].right + 0.63, gates[0].bottom - 0.6)
+    # One ntap row along the header keeps every P+ finger within 20 um of a tie (LU.a).
+    ntap = Part("ntap", strips[0].left + 81.6, by - 18.0, "ntap1", {"w": "1u", "l": "80u"}, turn=1)
     tap_metal = ntap.boxes(METAL[1])[0]
-    metal(1, source.left, source.top, source.right, source.top + 0.3)
-    vcc_bar = db.DBox(source.left, source.top + 0.3, tap_metal.right, source.top + 0.9)
-    metal(1, vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top)
-    metal(1, tap_metal.left, tap_metal.top, tap_metal.right, vcc_bar.bottom)
-    stack(tap_metal.left, vcc_bar.bottom, tap_metal.right, vcc_bar.top, 1, 4)
-    metal(4, tap_metal.left, vcc_bar.bottom, vcc_lane[1], vcc_bar.top)
-    vcc_port = db.DBox(vcc_lane[0], by + 2.0, vcc_lane[1], by + 5.0)
-    rated("vcc", 2, vcc_port.width(), stack(vcc_port.left, vcc_port.bottom, vcc_port.right,
-                                           vcc_port.top, 2, 4))
-    label(2, "vcc", vcc_port.center().x, vcc_port.center().y)
+    metal(1, tap_metal.left, tap_metal.bottom, tap_metal.right, vcc_bar.bottom)
+    shape(NWELL, mhead.x - 0.62, by - 18.3, mhead.x + 83.92, by - 2.78)
+
+    # Feed to Rc1 and up to Rc1r
+    feed_rc1, rc1r = half.feed_rc1, bias.rc1r
+    riser = db.DBox(bx - 14.66, feed_bar.top, feed_bar.right, feed_rc1.top)
+    for level in (2, 3, 4):
+        metal(level, riser.left, riser.bottom, riser.right, riser.top)
+    rated("feed", 2, riser.width())
+    feed_lane = (bx + 14.3, bx + 16.5)
+    trunk = db.DBox(feed_rc1.left, feed_rc1.bottom, feed_lane[1], feed_rc1.bottom + 3.0)
+    metal(4, trunk.left, trunk.bottom, trunk.right, trunk.top)
+    rated("feed", 4, trunk.height())
+    metal(4, feed_lane[0], trunk.bottom, feed_lane[1], rc1r.bottom.top)
+    rated("feed", 4, feed_lane[1] - feed_lane[0])
+    stack(rc1r.bottom.left, rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top, 1, 4)
+    metal(4, feed_lane[0], rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top)
+
+    # Mkeep holds feed low, its source on the logic's gnd bar
+    metal(1, mkeep.strips[1].left, mkeep.strips[1].top, mkeep.strips[1].right, feed_bar.bottom)
+    keep_gate = gate_contact(mkeep.gates[0].center().x, mkeep.gates[0].bottom - 0.6)
+
+    # gate net: header gate, Mkeep, a TopMetal1 line to Mgp and the Cramp plate
+    left_stack = db.DBox(bx - 11.06, by - 8.0, bx - 9.36, by - 6.3)
+    via_up(head_gate, 2)
+    metal(2, head_gate.left, head_gate.bottom, left_stack.right, head_gate.top)
+    metal(2, left_stack.left, head_gate.bottom, left_stack.right, left_stack.top)
+    metal(1, keep_gate.left, keep_gate.bottom, left_stack.left, keep_gate.top)
+    metal(1, left_stack.left, keep_gate.bottom, left_stack.right, left_stack.top)
+    cuts(1, left_stack.left, left_stack.bottom, left_stack.right, left_stack.top)
+    stack(left_stack.left, left_stack.bottom, left_stack.right, left_stack.top, 2, 6)
+    shape(METAL[6], left_stack.left, left_stack.bottom, top_plates["Cramp"].left + 2.0, left_stack.top)
+
+    # ------------------------------------------------------------------
+    # Logic
+    # ------------------------------------------------------------------
+    logic_p = [mchg, mb1p, mb2p, minvp, mgp]
+    logic_n = [mdis, mb1n, mb2n, mshunt, minvn, mgn]
+    shape(NWELL, mchg.x - 0.62, by - 13.22, mgp.x + 1.75, by - 3.98)
+    shape(THICKOX, bx + 0.85, by - 18.6, mgp.x + 2.5, by - 3.98)
+
+    # vcc: P sources up to short bars under a Metal5 strap from the header
+    # plate to the vcc lane and the Cramp plate
+    strap = db.DBox(vcc_plate.right, by - 3.9, cramp.left + 1.0, by - 1.0)
+    metal(5, strap.left, strap.bottom, strap.right, strap.top)
+    rated("vcc", 5, strap.height())
+    for device in logic_p:
+        strip = device.strips[0]
+        metal(1, strip.left, strip.top, strip.right, by - 4.2)
+        left = vcc_lane[0] if device is minvp else strip.left - 0.4
+        stack(left, by - 4.2, strip.right + 0.45, by - 2.6, 1, 5)
+    logic_tap = Part("ntap", bx + 16.5, by - 5.6, "ntap1", {"w": "1u", "l": "1u"})
+    tap_metal = logic_tap.boxes(METAL[1])[0]
+    stack(tap_metal.left, by - 4.2, tap_metal.right, by - 2.6, 1, 5)
+    metal(1, tap_metal.left, tap_metal.top, tap_metal.right, by - 4.2)
+    rtop = half.rtop
     vcc_top = rtop.top.top + 0.9
-    metal(4, vcc_lane[0], vcc_port.bottom, vcc_lane[1], vcc_top)
+    metal(4, vcc_lane[0], strap.bottom, vcc_lane[1], vcc_top)
+    rated("vcc", 4, vcc_lane[1] - vcc_lane[0])
+    cuts(4, vcc_lane[0], by - 2.5, vcc_lane[1], strap.top)
     stack(rtop.top.left, rtop.top.bottom, rtop.top.right, vcc_top, 1, 4)
     metal(4, rtop.top.left, rtop.top.bottom, vcc_lane[1], vcc_top)
-    vcc_branch = db.DBox(vcc_rc1.left, vcc_rc1.bottom, vcc_lane[1], vcc_rc1.bottom + 3.0)
-    metal(4, vcc_branch.left, vcc_branch.bottom, vcc_branch.right, vcc_branch.top)
-    rated("c1", 4, vcc_branch.height())
-    stack(rc1r.bottom.left, rc1r.bottom.bottom - 0.9, rc1r.bottom.right, rc1r.bottom.top, 1, 4)
-    metal(4, rc1r.bottom.left, rc1r.bottom.bottom - 0.9, vcc_lane[1], rc1r.bottom.top)
+
+    # gnd: N sources down to one bar, which rises beside the header into the
+    # Cc1 return plate. Cdly's plate joins it on Metal4 across the header.
+    logic_gnd = db.DBox(mkeep.strips[0].left, by - 19.2, mgn.x + 2.0, by - 18.4)
+    metal(1, logic_gnd.left, logic_gnd.bottom, logic_gnd.right, logic_gnd.top)
+    metal(1, mkeep.strips[0].left, logic_gnd.top, mkeep.strips[0].right, mkeep.strips[0].bottom)
+    for device in logic_n:
+        strip = device.strips[1] if device is mdis else device.strips[0]
+        metal(1, strip.left, logic_gnd.top, strip.right, strip.bottom)
+    for x in (bx - 0.46, bx + 14.24, bx + 23.74):
+        Part("ptap", x, by - 18.0, "ptap1", {})
+        metal(1, x + 0.14, logic_gnd.top, x + 0.64, by - 17.31)
+    gnd_riser = db.DBox(bx - 7.66, logic_gnd.bottom, bx - 5.66, by + 2.0)
+    stack(gnd_riser.left, logic_gnd.bottom, gnd_riser.right, logic_gnd.top, 1, 4)
+    for level in (2, 3, 4):
+        metal(level, gnd_riser.left, gnd_riser.bottom, gnd_riser.right, gnd_riser.top)
+    stack(gnd_riser.left, cc1.bottom, gnd_riser.right, gnd_riser.top, 4, 5)
+    gnd_line = db.DBox(cdly.right - 0.2, by - 12.0, gnd_riser.right, by - 10.3)
+    metal(4, gnd_line.left, gnd_line.bottom, gnd_line.right, gnd_line.top)
+    metal(5, cdly.right - 1.0, gnd_line.bottom, cdly.right + 2.2, gnd_line.top)
+    cuts(4, cdly.right + 0.2, gnd_line.bottom, cdly.right + 2.2, gnd_line.top)
+
+    # en, on Metal1 across the band
+    en_inv = band_contact(minvp, minvn)
+    en_drive = band_contact(mgp, mgn)
+    metal(1, en_inv.left, en_inv.bottom, en_drive.right, en_inv.top)
+    label(1, "en", (en_inv.right + en_drive.left) / 2, en_inv.center().y)
+
+    # disable, on Metal3 along the band
+    disable = tab(minvp.strips[1], 1)
+    tab(minvn.strips[1], 1)
+    metal(2, disable[0], minvn.strips[1].bottom, disable[1], minvp.strips[1].top)
+    dis_chg = band_contact(mchg, mdis)
+    dis_shunt = band_contact(None, mshunt)
+    for contact in (dis_chg, dis_shunt):
+        via_up(contact, 3)
+    cuts(2, disable[0], dis_chg.bottom, disable[1], dis_chg.top)
+    metal(3, dis_chg.left, dis_chg.bottom, disable[1], dis_chg.top)
+
+    # ref from the shunt drain and the Rshift end
+    ref_column = tab(mshunt.strips[1], 1)
+    ref_end = bias.ref_end
+    metal(2, ref_end.left, ref_end.bottom, ref_column[1], ref_end.top)
+    metal(2, ref_column[0], ref_end.bottom, ref_column[1], by + 1.4)
+
+    # hold: Mchg drain, Mb1 gates, Cdly and Rdly
+    hold = tab(mchg.strips[1], 1)
+    hold_line = db.DBox(cdly.right + 0.9, by - 20.4, hold[1], by - 19.9)
+    metal(2, hold[0], hold_line.bottom, hold[1], mchg.strips[1].top)
+    hold_gate = band_contact(mb1p, mb1n)
+    metal(1, hold[0], hold_gate.bottom, hold_gate.right, hold_gate.top)
+    cuts(1, hold[0], hold_gate.bottom, hold[1], hold_gate.top)
+    metal(3, hold_line.left, hold_line.bottom, hold_line.right, hold_line.top)
+    cuts(2, hold[0], hold_line.bottom, hold[1], hold_line.top)
+    hold_stack = db.DBox(cdly.right + 0.9, by - 20.4, cdly.right + 2.6, by - 18.7)
+    stack(hold_stack.left, hold_stack.bottom, hold_stack.right, hold_stack.top, 3, 6)
+    shape(METAL[6], top_plates["Cdly"].right - 2.0, hold_stack.bottom, hold_stack.right, hold_stack.top)
+    hold_end = db.DBox(half.x0 + 0.3, by - 21.0, half.x0 + 1.9, by - 19.3)
+    metal(1, hold_end.left, rdly.bottom.bottom, hold_end.right, hold_end.top)
+    stack(hold_end.left, hold_end.bottom, hold_end.right, hold_end.top, 1, 6)
+    shape(METAL[6], hold_end.left, hold_end.bottom, top_plates["Cdly"].left + 2.0, hold_end.top)
+
+    # sink: Mdis drain to the far end of Rdly
+    sink = tab(mdis.strips[0], -1)
+    sink_end = db.DBox(rdly.top.left, rdly.top.bottom, rdly.top.right + 0.5, rdly.top.top)
+    stack(sink_end.left, sink_end.bottom, sink_end.right, sink_end.top, 1, 2)
+    metal(2, sink_end.left, sink_end.bottom, sink[1], sink_end.top)
+    metal(2, sink[0], sink_end.bottom, sink[1], mdis.strips[0].top)
+
+    # hold_n: Mb1 drains to the Mb2 gates
+    hold_n = tab(mb1p.strips[1], 1)
+    tab(mb1n.strips[1], 1)
+    metal(2, hold_n[0], mb1n.strips[1].bottom, hold_n[1], mb1p.strips[1].top)
+    hold_n_gate = band_contact(mb2p, mb2n)
+    metal(1, hold_n[0], hold_n_gate.bottom, hold_n_gate.right, hold_n_gate.top)
+    cuts(1, hold_n[0], hold_n_gate.bottom, hold_n[1], hold_n_gate.top)
+
+    # late: Mb2 drains up to the foot switch gates
+    late = tab(mb2p.strips[1], 1)
+    tab(mb2n.strips[1], 1)
+    gates = mfoot.gates
+    shape(POLY, gates[0].left, gates[0].top, late[1], gates[0].top + 0.4)
+    late_foot = gate_contact((late[0] + late[1]) / 2, gates[0].top)
+    cuts(1, late_foot.left, late_foot.bottom, late_foot.right, late_foot.top)
+    metal(2, late[0], mb2n.strips[1].bottom, late[1], late_foot.top)
+
+    # gate and pull from Mgp and Mgn; Rramp's far end joins the Cramp plate
+    gate_column = tab(mgp.strips[1], 1)
+    metal(2, gate_column[0], mgp.strips[1].bottom, gate_column[1], mgp.strips[1].top)
+    right_stack = db.DBox(mgp.x + 2.94, by - 8.0, mgp.x + 4.64, by - 6.3)
+    metal(2, gate_column[0], right_stack.bottom, right_stack.left, right_stack.top)
+    stack(right_stack.left, right_stack.bottom, right_stack.right, right_stack.top, 2, 6)
+    pull = tab(mgn.strips[1], 1)
+    pull_end = db.DBox(rramp.bottom.left - 0.5, rramp.bottom.bottom, rramp.bottom.right, rramp.bottom.top)
+    stack(pull_end.left, pull_end.bottom, pull_end.right, pull_end.top, 1, 3)
+    metal(3, pull_end.left, pull_end.bottom, pull[1], pull_end.top)
+    metal(2, pull[0], pull_end.bottom, pull[1], mgn.strips[1].top)
+    cuts(2, pull[0], pull_end.bottom, pull[1], pull_end.top)
+    gate_end = db.DBox(rramp.top.left - 0.1, by - 21.0, rramp.top.left + 1.5, by - 19.3)
+    metal(1, gate_end.left, rramp.top.bottom, gate_end.right, gate_end.top)
+    stack(gate_end.left, gate_end.bottom, gate_end.right, gate_end.top, 1, 6)
+    shape(METAL[6], top_plates["Cramp"].right - 2.0, gate_end.bottom, gate_end.right, gate_end.top)
 
 
 # ------------------------------------------------------------------------------
