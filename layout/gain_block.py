@@ -1005,7 +1005,7 @@ def power_switch(bx, by, half, bias):
     rated("feed", 2, feed_bar.height(),
           stack(feed_bar.left, feed_bar.bottom, feed_bar.right, feed_bar.top, 1, 4))
     # The bar widens upwards under the Cc1 plate, where Metal2 to Metal4 are
-    # free, to keep the header's drop in the wiring under 0.1 ohm.
+    # free, because any drop in it adds to the 7 ohm of the header.
     for level in (2, 3, 4):
         metal(level, cc1.left - 7.0, feed_bar.top, feed_bar.right, by + 4.5)
     vcc_bar = db.DBox(strips[0].left, by - 16.6, strips[-1].right, by - 14.4)
@@ -1019,7 +1019,7 @@ def power_switch(bx, by, half, bias):
     gates = mhead.gates
     shape(POLY, gates[0].left, gates[0].bottom - 0.4, strips[-1].right + 0.855, gates[0].bottom)
     head_gate = gate_contact(strips[-1].right + 0.63, gates[0].bottom - 0.6)
-    # One ntap row along the header keeps every P+ finger within 20 um of a tie (LU.a).
+    # one ntap row along the header, within 20 um of every finger (LU.a)
     ntap = Part("ntap", strips[0].left + 81.6, by - 18.0, "ntap1", {"w": "1u", "l": "80u"}, turn=1)
     tap_metal = ntap.boxes(METAL[1])[0]
     metal(1, tap_metal.left, tap_metal.bottom, tap_metal.right, vcc_bar.bottom)
@@ -1170,7 +1170,7 @@ def power_switch(bx, by, half, bias):
     cuts(1, late_foot.left, late_foot.bottom, late_foot.right, late_foot.top)
     metal(2, late[0], mb2n.strips[1].bottom, late[1], late_foot.top)
 
-    # gate and pull from Mgp and Mgn; Rramp's far end joins the Cramp plate
+    # gate and pull from Mgp and Mgn, Rramp's far end on the Cramp plate
     gate_column = tab(mgp.strips[1], 1)
     metal(2, gate_column[0], mgp.strips[1].bottom, gate_column[1], mgp.strips[1].top)
     right_stack = db.DBox(mgp.x + 2.94, by - 8.0, mgp.x + 4.64, by - 6.3)
