@@ -40,11 +40,17 @@ XMfoot  foot late gnd gnd       sg13_hv_nmos w=100e-6   l=0.45e-6   ng=10
 * Collector header
 * ------------------------------------------------------------------------------
 
+* Enable buffered inside the vcc domain. In a supply dip the pin can stay
+* high while Cramp pulls the header gate below ground, so the gate drive must
+* not see the pin itself.
+XMenp   enable disable vcc vcc  sg13_hv_pmos w=2e-6     l=0.45e-6   ng=1
+XMenn   enable disable gnd gnd  sg13_hv_nmos w=1e-6     l=0.45e-6   ng=1
+
 * Gate drive. Off at once on the falling enable. On the rising enable the gate
 * falls through 300 kohm into Cramp and the header's own gate, 2.4 us to 5.9 us
 * to a tenth of vcc, so the bias settles first with the followers saturated.
-XMgp    gate en vcc vcc         sg13_hv_pmos w=8e-6     l=0.45e-6   ng=1
-XMgn    pull en gnd gnd         sg13_hv_nmos w=1e-6     l=0.45e-6   ng=1
+XMgp    gate enable vcc vcc     sg13_hv_pmos w=8e-6     l=0.45e-6   ng=1
+XMgn    pull enable gnd gnd     sg13_hv_nmos w=1e-6     l=0.45e-6   ng=1
 XRramp  gate pull gnd           rhigh w=0.5e-6 l=115e-6
 XCramp  gate vcc                cap_cmim w=40e-6 l=40e-6
 

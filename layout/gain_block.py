@@ -98,6 +98,8 @@ DEVICES = [
     ("Mb2p",    "pmosHV",  "w=8u     l=0.45u  ng=1"),
     ("Mb2n",    "nmosHV",  "w=4u     l=0.45u  ng=1"),
     ("Mfoot",   "nmosHV",  "w=100u   l=0.45u  ng=10"),
+    ("Menp",    "pmosHV",  "w=2u     l=0.45u  ng=1"),
+    ("Menn",    "nmosHV",  "w=1u     l=0.45u  ng=1"),
     ("Mgp",     "pmosHV",  "w=8u     l=0.45u  ng=1"),
     ("Mgn",     "nmosHV",  "w=1u     l=0.45u  ng=1"),
     ("Rramp",   "rhigh",   "w=0.5u   l=115u"),
@@ -904,6 +906,8 @@ SWITCH = {
     "Mb2p":   (10.0,    -12.6),
     "Mb2n":   (10.0,    -18.0),
     "Mshunt": (19.5,    -18.0),
+    "Menp":   (23.0,    -6.6),
+    "Menn":   (23.0,    -18.0),
     "Minvp":  (27.0,    -6.6),
     "Minvn":  (27.0,    -18.0),
     "Mgp":    (31.5,    -12.6),
@@ -953,6 +957,7 @@ def power_switch(bx, by, half, bias):
     mchg, mdis, mb1p, mb1n = (devices[name] for name in ("Mchg", "Mdis", "Mb1p", "Mb1n"))
     mb2p, mb2n, mshunt = devices["Mb2p"], devices["Mb2n"], devices["Mshunt"]
     minvp, minvn, mgp, mgn = (devices[name] for name in ("Minvp", "Minvn", "Mgp", "Mgn"))
+    menp, menn = devices["Menp"], devices["Menn"]
     shape(THICKOX, bx + 0.4, by + 5.2, bx + 12.3, by + 19.4)
 
     # Foot switch sources and substrate taps
@@ -1058,8 +1063,8 @@ def power_switch(bx, by, half, bias):
     # ------------------------------------------------------------------
     # Logic
     # ------------------------------------------------------------------
-    logic_p = [mchg, mb1p, mb2p, minvp, mgp]
-    logic_n = [mdis, mb1n, mb2n, mshunt, minvn, mgn]
+    logic_p = [mchg, mb1p, mb2p, menp, minvp, mgp]
+    logic_n = [mdis, mb1n, mb2n, mshunt, menn, minvn, mgn]
     shape(NWELL, mchg.x - 0.62, by - 13.22, mgp.x + 1.75, by - 3.98)
     shape(THICKOX, bx + 0.85, by - 18.6, mgp.x + 2.5, by - 3.98)
 
@@ -1068,10 +1073,14 @@ def power_switch(bx, by, half, bias):
     strap = db.DBox(vcc_plate.right, by - 3.9, cramp.left + 1.0, by - 1.0)
     metal(5, strap.left, strap.bottom, strap.right, strap.top)
     rated("vcc", 5, strap.height())
+    # Menp's source shares one via stack with Minvp's, which also lands on
+    # the vcc lane.
     for device in logic_p:
         strip = device.strips[0]
         metal(1, strip.left, strip.top, strip.right, by - 4.2)
-        left = vcc_lane[0] if device is minvp else strip.left - 0.4
+        if device is menp:
+            continue
+        left = menp.strips[0].left - 0.4 if device is minvp else strip.left - 0.4
         stack(left, by - 4.2, strip.right + 0.45, by - 2.6, 1, 5)
     logic_tap = Part("ntap", bx + 16.5, by - 5.6, "ntap1", {"w": "1u", "l": "1u"})
     tap_metal = logic_tap.boxes(METAL[1])[0]
@@ -1087,13 +1096,13 @@ def power_switch(bx, by, half, bias):
 
     # gnd: N sources down to one bar, which rises beside the header into the
     # Cc1 return plate. Cdly's plate joins it on Metal4 across the header.
-    logic_gnd = db.DBox(mkeep.strips[0].left, by - 19.2, mgn.x + 2.0, by - 18.4)
+    logic_gnd = db.DBox(mkeep.strips[0].left, by - 19.2, mgn.x + 4.5, by - 18.4)
     metal(1, logic_gnd.left, logic_gnd.bottom, logic_gnd.right, logic_gnd.top)
     metal(1, mkeep.strips[0].left, logic_gnd.top, mkeep.strips[0].right, mkeep.strips[0].bottom)
     for device in logic_n:
         strip = device.strips[1] if device is mdis else device.strips[0]
         metal(1, strip.left, logic_gnd.top, strip.right, strip.bottom)
-    for x in (bx - 0.46, bx + 14.24, bx + 23.74):
+    for x in (bx - 0.46, bx + 14.24, bx + 35.2):
         Part("ptap", x, by - 18.0, "ptap1", {})
         metal(1, x + 0.14, logic_gnd.top, x + 0.64, by - 17.31)
     gnd_riser = db.DBox(bx - 7.66, logic_gnd.bottom, bx - 5.66, by + 2.0)
@@ -1106,11 +1115,11 @@ def power_switch(bx, by, half, bias):
     metal(5, cdly.right - 1.0, gnd_line.bottom, cdly.right + 2.2, gnd_line.top)
     cuts(4, cdly.right + 0.2, gnd_line.bottom, cdly.right + 2.2, gnd_line.top)
 
-    # en, on Metal1 across the band
+    # en, on Metal1 in the band, to the inverter alone
     en_inv = band_contact(minvp, minvn)
-    en_drive = band_contact(mgp, mgn)
-    metal(1, en_inv.left, en_inv.bottom, en_drive.right, en_inv.top)
-    label(1, "en", (en_inv.right + en_drive.left) / 2, en_inv.center().y)
+    en_pin = db.DBox(en_inv.left, en_inv.bottom, en_inv.right + 1.6, en_inv.top)
+    metal(1, en_pin.left, en_pin.bottom, en_pin.right, en_pin.top)
+    label(1, "en", en_pin.right - 0.4, en_pin.center().y)
 
     # disable, on Metal3 along the band
     disable = tab(minvp.strips[1], 1)
@@ -1122,6 +1131,19 @@ def power_switch(bx, by, half, bias):
         via_up(contact, 3)
     cuts(2, disable[0], dis_chg.bottom, disable[1], dis_chg.top)
     metal(3, dis_chg.left, dis_chg.bottom, disable[1], dis_chg.top)
+    via_up(band_contact(menp, menn), 3)
+
+    # enable, the pin buffered inside the vcc domain, to the header gate drive.
+    # Its gate falls with vcc in a supply dip, where the pin may stay high.
+    enable = tab(menp.strips[1], 1)
+    tab(menn.strips[1], 1)
+    metal(2, enable[0], menn.strips[1].bottom, enable[1], menp.strips[1].top)
+    en_drive = band_contact(mgp, mgn)
+    via_up(en_drive, 4)
+    enable_line = db.DBox(enable[0], by - 11.0, en_drive.right, by - 10.4)
+    stack(enable[0], enable_line.bottom, enable[1], enable_line.top, 2, 4)
+    metal(4, enable_line.left, enable_line.bottom, enable_line.right, enable_line.top)
+    metal(4, en_drive.left, en_drive.bottom, en_drive.right, enable_line.top)
 
     # ref from the shunt drain and the Rshift end
     ref_column = tab(mshunt.strips[1], 1)
