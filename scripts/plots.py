@@ -19,6 +19,7 @@ from matplotlib.ticker import FuncFormatter
 
 from measure import p1db, sparams, twotone
 from measure.signals import MeasureError, db20, dbm_from_peak, read_wrdata
+from scripts.run_label import RunLabelError, run_label
 from scripts.touchstone import CORES, TouchstoneError, load_corners, run_folder, shown, simulate
 
 LIMITS        = "signoff/gain_block.limits.toml"
@@ -192,8 +193,9 @@ def spec_limit(path, row, bound):
 # Drawing
 # ------------------------------------------------------------------------------
 
-def source_text(benches, corners):
-    return f"{SOURCE}, signoff sim {' and '.join(benches)}, {', '.join(corners)}"
+def source_text(benches, corners, run=None):
+    text = f"{SOURCE}, signoff sim {' and '.join(benches)}, {', '.join(corners)}"
+    return f"{text}, {run}" if run else text
 
 
 def new_figure(title, source, columns=1):
@@ -307,6 +309,7 @@ def draw_power(drives, sweeps, path, source):
 # ------------------------------------------------------------------------------
 
 def make_plots(runs, doc, cores=CORES):
+    run = run_label("make plots")
     corners = list(load_corners(ROOT / LIMITS))
     for corner in POWER_CORNERS:
         if corner not in corners:
@@ -335,12 +338,12 @@ def make_plots(runs, doc, cores=CORES):
         sweeps[corner] = checked_sweep(points)
 
     written = [
-        draw_sparams(curves, doc / "plot_sparams.png", source_text(["sparams"], corners)),
+        draw_sparams(curves, doc / "plot_sparams.png", source_text(["sparams"], corners, run)),
         draw_stability(curves, stability_limit, doc / "plot_stability.png",
-                       source_text(["sparams"], corners)),
-        draw_noise(noise, noise_limit, doc / "plot_noise.png", source_text(["noise"], corners)),
+                       source_text(["sparams"], corners, run)),
+        draw_noise(noise, noise_limit, doc / "plot_noise.png", source_text(["noise"], corners, run)),
         draw_power(drives, sweeps, doc / "plot_power.png",
-                   source_text(["p1db", "twotone"], POWER_CORNERS)),
+                   source_text(["p1db", "twotone"], POWER_CORNERS, run)),
     ]
     for corner in POWER_CORNERS:
         reference = reference_point(sweeps[corner])
@@ -359,7 +362,7 @@ def main(argv=None):
 
     try:
         make_plots(ROOT / options.runs, ROOT / options.doc, options.cores)
-    except (PlotError, TouchstoneError) as error:
+    except (PlotError, TouchstoneError, RunLabelError) as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1
     return 0
