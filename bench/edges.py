@@ -5,13 +5,14 @@ import math
 import sys
 from collections import namedtuple
 
-from measure import edges
+from measure import edges, mos_stress
 from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,
                                   place_netlist, read_netlist, run_deck)
 from measure.signals import ArgumentParser, MeasureError, run
 
 RECORD     = "edges.dat"
 EDGE_TIME  = 1e-9
+REFERENCE  = 100e-6
 
 # ------------------------------------------------------------------------------
 # Drives
@@ -19,23 +20,57 @@ EDGE_TIME  = 1e-9
 
 # A drive gives the enable and the supply as (time, fraction of vdd) points and
 # the reference as (time, current) points, or None for the bench's fixed
-# 100 uA. rise, fall and settled are the windows that the figures read.
-Drive = namedtuple("Drive", "rise fall settled stop enable supply reference")
+# 100 uA. An edge drive is read on its rising and falling edges, with a settled
+# reading between them. A case drive keeps the enable high from rise and is
+# read over its windows (start, stop) together.
+Drive = namedtuple("Drive", "rise fall settled windows stop enable supply reference")
 
 
 def enable_pulse(rise, fall, settled, stop):
     """Enable high from rise to fall, supply and reference steady."""
-    return Drive(rise, fall, settled, stop,
+    return Drive(rise, fall, settled, None, stop,
                  enable=((0, 0), (rise, 0), (rise + EDGE_TIME, 1),
                          (fall, 1), (fall + EDGE_TIME, 0)),
                  supply=((0, 1),),
                  reference=None)
 
 
+def enable_held(rise):
+    return ((0, 0), (rise, 0), (rise + EDGE_TIME, 1))
+
+
+def supply_dip(rise, start, ramp, hold, stop):
+    """vcc down to 0 V from start and back, with the enable pin held high."""
+    down, up = start + ramp, start + ramp + hold
+    # Every device conducts at its settled point when the dip starts, and
+    # must conduct again once vcc has returned, so a device that never
+    # restarts fails the second window.
+    return Drive(rise, None, None, windows=((start, up), (up, stop)), stop=stop,
+                 enable=enable_held(rise),
+                 supply=((0, 1), (start, 1), (down, 0), (up, 0), (up + ramp, 1)),
+                 reference=None)
+
+
+def reference_loss(rise, start, end, stop):
+    """Reference current stepped to 0 from start to end, its leak kept, enable high."""
+    # As in the dip, every device conducts when the reference goes and must
+    # conduct again after it has returned.
+    return Drive(rise, None, None, windows=((start, end), (end, stop)), stop=stop,
+                 enable=enable_held(rise),
+                 supply=((0, 1),),
+                 reference=((0, REFERENCE), (start, REFERENCE), (start + EDGE_TIME, 0),
+                            (end, 0), (end + EDGE_TIME, REFERENCE)))
+
+
 # The fall leaves room for the collector header's gate ramp, about 7 us at
-# ss_cold, and the record runs on 2 us for the fall to complete.
+# ss_cold, and the record runs on 2 us for the fall to complete. The dip and
+# the reference loss come after the header has settled, and each record runs
+# on for a full header ramp after the return.
 DRIVES = {
-    "edges": enable_pulse(rise=1e-6, fall=15e-6, settled=14.9e-6, stop=17e-6),
+    "edges":          enable_pulse(rise=1e-6, fall=15e-6, settled=14.9e-6, stop=17e-6),
+    "supply_dip":     supply_dip(rise=1e-6, start=12e-6, ramp=100e-9, hold=1e-6,
+                                 stop=20e-6),
+    "reference_loss": reference_loss(rise=1e-6, start=14e-6, end=20e-6, stop=26e-6),
 }
 
 # ------------------------------------------------------------------------------
@@ -57,6 +92,9 @@ SENSES = [
     ("base_q1r", "xbias_b1r",    "npn13g2", None,           1),
     ("divider",  "vcc",          "rppd",    "xcasc_b3",     1),
 ]
+
+# Bench nodes on the cell's ports, in port order
+DUT_NODES = ("in", "out", "iref", "en", "vcc", "0")
 
 # Record columns and the nets they read
 VOLTAGES = {
@@ -84,6 +122,20 @@ def add_senses(netlist, senses=SENSES):
     return sources
 
 
+def mos_probes(netlist):
+    """Record columns of the MOS terminal nets and the vectors they read; the ground port."""
+    if len(netlist.ports) != len(DUT_NODES):
+        raise MeasureError(f"{netlist.cell} has {len(netlist.ports)} ports, the bench "
+                           f"connects {len(DUT_NODES)}")
+    outside = {port.lower(): node for port, node in zip(netlist.ports, DUT_NODES)}
+    ground = next(port for port, node in outside.items() if node == "0")
+    probes = {}
+    for net in mos_stress.recorded_nets(mos_stress.rated_devices(netlist), ground):
+        probes[mos_stress.column(net)] = (f"v({outside[net]})" if net in outside
+                                          else f"v(xdut.{net})")
+    return probes, ground
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -98,7 +150,7 @@ Xen         en level        bench_enable
 
 Rsource     port1 0         50
 Xblock1     port1 in        bench_block
-Xdut        in out iref en vcc 0    gain_block
+Xdut        {dut} gain_block
 Xchoke      vcc out         bench_choke
 Xblock2     out port2       bench_block
 Rload       port2 0         50
@@ -117,9 +169,20 @@ wrdata {record} {columns}
 
 
 def check_drive(name, drive):
-    if not drive.rise < drive.settled < drive.fall < drive.stop:
-        raise MeasureError(f"drive {name}: rise, settled reading, fall and stop must "
-                           "follow one another")
+    if drive.windows is None:
+        if not drive.rise < drive.settled < drive.fall < drive.stop:
+            raise MeasureError(f"drive {name}: rise, settled reading, fall and stop must "
+                               "follow one another")
+    else:
+        if drive.fall is not None or drive.settled is not None:
+            raise MeasureError(f"drive {name}: a drive read over windows has no fall or "
+                               "settled reading")
+        times = [drive.rise, *(time for window in drive.windows for time in window),
+                 drive.stop]
+        ordered = all(earlier <= later for earlier, later in zip(times, times[1:]))
+        if not ordered or any(not stop > start for start, stop in drive.windows):
+            raise MeasureError(f"drive {name}: rise, the windows and stop must follow "
+                               "one another")
     waves = {"enable": drive.enable, "supply": drive.supply, "reference": drive.reference}
     for wave, points in waves.items():
         if points is None and wave == "reference":
@@ -159,19 +222,21 @@ def source_lines(drive):
     return lines
 
 
-def edges_deck(header, netlist_file, sources, drive, name="edges"):
+def edges_deck(header, netlist_file, sources, drive, name="edges", probes=None):
     check_drive(name, drive)
     currents = {("i_divider" if sense == "divider" else
                  f"ib_{sense[5:]}" if sense.startswith("base_") else f"ic_{sense}"): source
                 for sense, source in sources.items()}
+    voltages = {column: f"v(xdut.{net})" for column, net in VOLTAGES.items()}
+    voltages.update(probes or {})
     saves = [f"i(v.xdut.{source.lower()})" for source in currents.values()]
-    saves += [f"v(xdut.{net})" for net in VOLTAGES.values()]
+    saves += list(dict.fromkeys(voltages.values()))
     lets = [f"let {column} = i(v.xdut.{source.lower()})" for column, source in currents.items()]
-    lets += [f"let {column} = v(xdut.{net})" for column, net in VOLTAGES.items()]
+    lets += [f"let {column} = {vector}" for column, vector in voltages.items()]
     text = DECK.format(name=name, sources="\n".join(source_lines(drive)),
-                       stop=f"{drive.stop:g}", record=RECORD,
+                       dut=" ".join(DUT_NODES), stop=f"{drive.stop:g}", record=RECORD,
                        saves=" ".join(saves), lets="\n".join(lets),
-                       columns=" ".join([*currents, *VOLTAGES]))
+                       columns=" ".join([*currents, *voltages]))
     return place_netlist(text.splitlines(), "edges.py deck", header, netlist_file)
 
 
@@ -189,14 +254,29 @@ def measure(argv, drives=DRIVES):
     netlist_path, header, folder = bench_paths("edges.py", rest)
 
     netlist = read_netlist(netlist_path)
+    probes, ground = mos_probes(netlist)
     sources = add_senses(netlist)
     rewired = folder / f"{CELL}_edges.spice"
     rewired.write_text(netlist.text())
 
-    deck = edges_deck(header, rewired, sources, drive, options.drive)
+    deck = edges_deck(header, rewired, sources, drive, options.drive, probes)
     record = run_deck(folder, "edges", deck, RECORD)
-    return edges.measure(["--file", str(record), "--rise", str(drive.rise),
-                          "--fall", str(drive.fall), "--settled", str(drive.settled)])
+
+    # Vce peaks and base currents
+    if drive.windows is None:
+        figures = edges.measure(["--file", str(record), "--rise", str(drive.rise),
+                                 "--fall", str(drive.fall), "--settled", str(drive.settled)])
+        start, stop = drive.rise, drive.stop
+    else:
+        windows = [str(time) for window in drive.windows for time in ("--window", *window)]
+        figures = edges.measure(["--file", str(record), *windows])
+        start, stop = drive.windows[0][0], drive.windows[-1][1]
+
+    # MOS terminal voltages, read from the netlist before the senses went in
+    figures += mos_stress.measure(["--file", str(record), "--netlist", str(netlist_path),
+                                   "--ground", ground, "--start", str(start),
+                                   "--stop", str(stop)])
+    return figures
 
 
 def main(argv=None):

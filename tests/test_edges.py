@@ -349,7 +349,7 @@ def test_drive_sources_in_ngspice(tmp_path):
     # supply ramps to vdd over 1 us, enable high 2 us to 4 us at 0.8 vdd,
     # reference removed from 3 us to 5 us
     drive = edges_bench.Drive(
-        rise=2e-6, fall=4e-6, settled=3.5e-6, stop=6e-6,
+        rise=2e-6, fall=4e-6, settled=3.5e-6, windows=None, stop=6e-6,
         enable=((0, 0), (2e-6, 0), (2.001e-6, 0.8), (4e-6, 0.8), (4.001e-6, 0)),
         supply=((0, 0), (1e-6, 1)),
         reference=((0, 1e-4), (3e-6, 1e-4), (3.001e-6, 0), (5e-6, 0), (5.001e-6, 1e-4)))
@@ -412,3 +412,128 @@ def test_wrong_device_count_fails():
                         if getattr(element, "name", None) != "X9"]
     with pytest.raises(MeasureError, match="sense q2: 4"):
         edges_bench.add_senses(netlist)
+
+
+# ------------------------------------------------------------------------------
+# Case drives read over windows
+# ------------------------------------------------------------------------------
+
+def case_figures_of(cli, path, windows):
+    arguments = [value for window in windows for value in ("--window", *window)]
+    return cli(edges.main, ["--file", path, *arguments])
+
+
+def test_case_figures_take_the_worst_window(tmp_path, cli):
+    path = write_wrdata(tmp_path / "edges.dat", record_columns())
+    status, figures, err = case_figures_of(cli, path, [(RISE, FALL), (FALL, STOP)])
+    assert status == 0, err
+    assert set(figures) == {f"vce_{name}_v" for name in PROFILES} | {"q3_reverse_base_share"}
+    for name, (_, rise, fall, *_) in PROFILES.items():
+        assert figures[f"vce_{name}_v"] == pytest.approx(max(rise, fall), abs=1e-9), name
+    assert figures["q3_reverse_base_share"] == pytest.approx(0.45)
+
+
+def test_case_window_reads_its_own_span(tmp_path, cli):
+    # from the steady part of the pulse on, the rise is left out
+    path = write_wrdata(tmp_path / "edges.dat", record_columns())
+    status, figures, err = case_figures_of(cli, path, [(5e-6, FALL), (FALL, STOP)])
+    assert status == 0, err
+    for name, (settled, _, fall, *_) in PROFILES.items():
+        assert figures[f"vce_{name}_v"] == pytest.approx(max(settled, fall), abs=1e-9), name
+
+
+def test_device_that_does_not_return_fails(tmp_path, cli):
+    columns = record_columns()
+    columns["ic_q3"] = np.where(columns["time"] >= FALL, 50e-6, columns["ic_q3"])
+    path = write_wrdata(tmp_path / "edges.dat", columns)
+    status, _, err = case_figures_of(cli, path, [(RISE, FALL), (FALL, STOP)])
+    assert status == 1 and "Q3 from 15 us never carries 100 uA" in err
+
+
+@pytest.mark.parametrize("windows, message", [
+    ([(RISE, FALL), (14e-6, STOP)], "overlaps"),
+    ([(FALL, FALL)], "empty"),
+    ([(RISE, FALL), (FALL, 18e-6)], "before the last window ends"),
+])
+def test_bad_case_windows_fail(tmp_path, cli, windows, message):
+    path = write_wrdata(tmp_path / "edges.dat", record_columns())
+    status, _, err = case_figures_of(cli, path, windows)
+    assert status == 1 and message in err
+
+
+def test_windows_and_edges_together_fail(tmp_path, cli):
+    path = write_wrdata(tmp_path / "edges.dat", record_columns())
+    status, _, err = cli(edges.main, ["--file", path, "--window", RISE, FALL,
+                                      "--rise", RISE])
+    assert status == 1 and "not both" in err
+    status, _, err = cli(edges.main, ["--file", path, "--rise", RISE, "--fall", FALL])
+    assert status == 1 and "--settled" in err
+
+
+def test_supply_dip_drive():
+    drive = edges_bench.DRIVES["supply_dip"]
+    edges_bench.check_drive("supply_dip", drive)
+    points = [value for point in drive.supply for value in point]
+    assert points == pytest.approx([0, 1, 12e-6, 1, 12.1e-6, 0, 13.1e-6, 0, 13.2e-6, 1],
+                                   rel=1e-12, abs=1e-15)
+    assert drive.reference is None
+    # the pin is high from the rise to the end of the record
+    assert drive.enable[-1] == (1e-6 + edges_bench.EDGE_TIME, 1)
+    windows = [time for window in drive.windows for time in window]
+    assert windows == pytest.approx([12e-6, 13.1e-6, 13.1e-6, drive.stop], rel=1e-12)
+
+
+def test_reference_loss_drive():
+    drive = edges_bench.DRIVES["reference_loss"]
+    edges_bench.check_drive("reference_loss", drive)
+    assert drive.supply == ((0, 1),)
+    assert [current for _, current in drive.reference] == [1e-4, 1e-4, 0, 0, 1e-4]
+    assert [time for time, _ in drive.reference][1:4:2] == [14e-6, 20e-6]
+    assert drive.windows == ((14e-6, 20e-6), (20e-6, 26e-6))
+    lines = edges_bench.source_lines(drive)
+    assert lines[1:4] == ["Vreference  reference 0     2.5",
+                          "Ireference  reference iref  pwl(0 0.0001 1.4e-05 0.0001 "
+                          "1.4001e-05 0 2e-05 0 2.0001e-05 0.0001)",
+                          "Rleak       reference iref  1meg"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(windows=((14e-6, 12e-6),)), "follow one another"),
+    (dict(windows=((12e-6, 14e-6), (13e-6, 15e-6))), "follow one another"),
+    (dict(windows=((0.5e-6, 14e-6),)), "follow one another"),
+    (dict(stop=19e-6), "follow one another"),
+    (dict(settled=14e-6), "no fall or settled"),
+])
+def test_malformed_case_drive_fails(change, message):
+    drive = edges_bench.DRIVES["supply_dip"]._replace(**change)
+    with pytest.raises(MeasureError, match=message):
+        edges_bench.check_drive("case", drive)
+
+
+# ------------------------------------------------------------------------------
+# MOS terminal probes
+# ------------------------------------------------------------------------------
+
+def test_mos_probes_read_ports_outside_the_cell():
+    probes, ground = edges_bench.mos_probes(read_netlist(CASES / "mos_flat.spice"))
+    assert ground == "gnd"
+    assert probes["mos_vcc"] == "v(vcc)" and probes["mos_iref"] == "v(iref)"
+    assert probes["mos_xsw_gate"] == "v(xdut.xsw_gate)"
+    assert "mos_gnd" not in probes and "mos_xpair_c1" not in probes
+    assert len(probes) == 10
+
+
+def test_deck_saves_each_net_once():
+    netlist = read_netlist(CASES / "edges_flat.spice")
+    probes = {"mos_vcc": "v(vcc)", "mos_xbias_c2r": "v(xdut.xbias_c2r)"}
+    deck = edges_bench.edges_deck("header.spice", "netlist.spice",
+                                  edges_bench.add_senses(netlist),
+                                  edges_bench.DRIVES["supply_dip"], "supply_dip", probes)
+    lines = deck.splitlines()
+    saves = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert len(saves) == len(set(saves)) and "v(vcc)" in saves
+    assert "let mos_xbias_c2r = v(xdut.xbias_c2r)" in lines
+    assert "let v_c2r = v(xdut.xbias_c2r)" in lines
+    assert "Xdut        in out iref en vcc 0 gain_block" in lines
+    assert next(line for line in lines if line.startswith("wrdata")).endswith(
+        "mos_vcc mos_xbias_c2r")
