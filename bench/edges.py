@@ -65,7 +65,7 @@ def reference_loss(rise, start, end, stop):
 # The fall leaves room for the collector header's gate ramp, about 7 us at
 # ss_cold, and the record runs on 2 us for the fall to complete. The dip and
 # the reference loss come after the header has settled, and each record runs
-# on for a full header ramp after the return.
+# on about 6 us after the return, a full header ramp at ss_cold.
 DRIVES = {
     "edges":          enable_pulse(rise=1e-6, fall=15e-6, settled=14.9e-6, stop=17e-6),
     "supply_dip":     supply_dip(rise=1e-6, start=12e-6, ramp=100e-9, hold=1e-6,

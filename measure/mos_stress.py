@@ -108,7 +108,7 @@ def stress_figures(record, devices, ground, start, stop):
 # ------------------------------------------------------------------------------
 
 def measure(argv):
-    parser = Parser("mos_stress.dat", prog="mos_stress.py")
+    parser = Parser("edges.dat", prog="mos_stress.py")
     parser.add_argument("--netlist", required=True, help="flat netlist of the record's cell")
     parser.add_argument("--ground", required=True, help="port of the netlist held at 0 V")
     parser.add_argument("--start", type=float, required=True, help="window start, s")
