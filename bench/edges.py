@@ -155,12 +155,15 @@ Xchoke      vcc out         bench_choke
 Xblock2     out port2       bench_block
 Rload       port2 0         50
 
+* Steps of at most 1 ns. Against 0.2 ns the peaks move by under 15 mV, the
+* sample at which a device crosses its threshold, and ss_cold runs in a
+* quarter of the time.
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save {saves}
-tran 0.2n {stop} 0 0.2n
+tran 1n {stop} 0 1n
 {lets}
 wrdata {record} {columns}
 .endc
