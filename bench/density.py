@@ -48,7 +48,7 @@ JUDGED = [
     Judged("rout",     "rsil",  "out",        "c3",        1),
     Judged("ballast",  "rsil",  "xpair_e2",   EMITTER,     5),
     Judged("r1",       "rppd",  "xpair_e1",   "gnd",       1),
-    Judged("rc1",      "rsil",  "xpair_c1",   "vcc",       1),
+    Judged("rc1",      "rsil",  "xpair_c1",   "feed",      1),
 ]
 
 Sense = namedtuple("Sense", "name group device width_um column")

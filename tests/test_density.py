@@ -230,7 +230,7 @@ def test_sense_sources_go_in_series_and_nothing_else_moves():
         "X17": ["emitter___", "xpair_e2_sense4", "gnd"],
         "X48": ["emitter__", "xpair_e2_sense5", "gnd"],
         "X22": ["xpair_e1_sense", "gnd", "gnd"],
-        "X15": ["vcc", "xpair_c1_sense", "gnd"],
+        "X15": ["feed", "xpair_c1_sense", "gnd"],
     }
     for name, nets in after.items():
         assert nets == moved.get(name, before[name]), name
@@ -259,8 +259,8 @@ def test_ballast_on_a_net_that_is_no_emitter_is_not_counted():
 
 
 def test_resistor_of_another_material_fails():
-    text = case_text().replace("X15 vcc xpair_c1 gnd rsil", "X15 vcc xpair_c1 gnd rppd")
-    with pytest.raises(MeasureError, match=r"rc1: expected 1 rsil between xpair_c1 and vcc .*"
+    text = case_text().replace("X15 feed xpair_c1 gnd rsil", "X15 feed xpair_c1 gnd rppd")
+    with pytest.raises(MeasureError, match=r"rc1: expected 1 rsil between xpair_c1 and feed .*"
                                            r"found none \(rppd X15 on the same nets\)"):
         density.insert_senses(parse_netlist(text, "rppd feed"))
 
@@ -279,7 +279,7 @@ def test_unnamed_net_is_told():
 
 
 def test_nothing_moves_before_every_resistor_is_found():
-    netlist = parse_netlist(case_text().replace("X15 vcc xpair_c1 gnd rsil l=81.55u w=3u\n", ""),
+    netlist = parse_netlist(case_text().replace("X15 feed xpair_c1 gnd rsil l=78.6u w=3u\n", ""),
                             "no feed")
     before = netlist.text()
     with pytest.raises(MeasureError, match="rc1"):

@@ -6,7 +6,7 @@ X3 xpair_c1 xpair_s1 gnd rsil l=1u w=4u
 X4 c3 in cap_cmim l=1.8u w=1.8u
 X5 in c3 gnd rppd l=3.9u w=4u b=0
 X10 emitter____ xpair_e2 gnd rsil l=5.2u w=3u
-X15 vcc xpair_c1 gnd rsil l=81.55u w=3u
+X15 feed xpair_c1 gnd rsil l=78.6u w=3u
 X17 emitter___ xpair_e2 gnd rsil l=5.2u w=3u
 X21 out c3 gnd rsil l=17u w=20u
 X22 xpair_e1 gnd gnd rppd l=3.43u w=4u b=0
