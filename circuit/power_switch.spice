@@ -54,8 +54,8 @@ XMgn    pull enable gnd gnd     sg13_hv_nmos w=1e-6     l=0.45e-6   ng=1
 XRramp  gate pull gnd           rhigh w=0.5e-6 l=115e-6
 XCramp  gate vcc                cap_cmim w=40e-6 l=40e-6
 
-* header, about 7 ohm
-XMhead  feed gate vcc vcc       sg13_hv_pmos w=1000e-6  l=0.45e-6   ng=100
+* header, about 7 ohm, ten fingers of 100 um
+XMhead  feed gate vcc vcc       sg13_hv_pmos w=1000e-6  l=0.45e-6   ng=10
 
 * Holds feed low while the header is off, because the off header leaks
 * enough to float the follower collectors to vcc.

@@ -104,7 +104,7 @@ DEVICES = [
     ("Mgn",     "nmosHV",  "w=1u     l=0.45u  ng=1"),
     ("Rramp",   "rhigh",   "w=0.5u   l=115u"),
     ("Cramp",   "cmim",    "w=40u    l=40u"),
-    ("Mhead",   "pmosHV",  "w=1000u  l=0.45u  ng=100"),
+    ("Mhead",   "pmosHV",  "w=1000u  l=0.45u  ng=10"),
     ("Mkeep",   "nmosHV",  "w=1u     l=2u     ng=1"),
 ]
 
@@ -293,10 +293,13 @@ class Resistor(Part):
 
 
 class Mos(Part):
-    def __init__(self, name, x, y):
-        super().__init__(name, x, y)
-        self.strips = sorted(self.boxes(METAL[1]), key=lambda box: box.left)
-        self.gates = sorted(self.boxes(POLY), key=lambda box: box.left)
+    """Strips and gates in order across the fingers, left to right or, when turned, bottom to top."""
+
+    def __init__(self, name, x, y, turn=0):
+        super().__init__(name, x, y, turn=turn)
+        across = (lambda box: box.bottom) if turn % 2 else (lambda box: box.left)
+        self.strips = sorted(self.boxes(METAL[1]), key=across)
+        self.gates = sorted(self.boxes(POLY), key=across)
 
 
 def capacitor_width(name, plate_width=None):
@@ -578,8 +581,9 @@ def darlington_pair(half):
     metal(5, cs1hf.left, cc1.top - 1.0, cs1hf.right, cs1hf.bottom + 1.0)
     metal(5, XC + 30.0, cc1.top - 2.0, XC + 36.0, gnd_m5.bottom + 1.0)
 
-    # Rc1 supply end, for the header's feed from the power switch
-    feed_rc1 = db.DBox(rc1.x, rc1.bottom.bottom - 1.3, rc1.x + rc1.width, rc1.bottom.top)
+    # Rc1 supply end, for the header's feed from the power switch. It reaches
+    # down the feed riser for more Via1 rows into the head.
+    feed_rc1 = db.DBox(rc1.x, rc1.bottom.bottom - 5.0, rc1.x + rc1.width, rc1.bottom.top)
     metal(1, feed_rc1.left, feed_rc1.bottom, feed_rc1.right, feed_rc1.top)
     rated_cuts("c1", stack(feed_rc1.left, feed_rc1.bottom, feed_rc1.right, feed_rc1.top, 1, 4))
 
@@ -890,33 +894,40 @@ def replica(bx, by, half):
 # Devices are placed from the strip's lower left corner. The foot switch stays
 # in the strip. The header, its gate drive and the delayed-off enable take a
 # row under the whole cell: Cdly under the left column, Cramp under the right
-# one, the header under Rc1's supply end, and the logic between the header and
-# Cramp, P devices over N devices with their gates joined in a band between.
-# Left of the replica lines the strip is free from 25 um up to Mshift.
+# one, the header from Cdly to under Rc1's supply end, and the logic between
+# the header and Cramp, P devices over N devices with their gates joined in a
+# band between. Left of the replica lines the strip is free from 25 um up to
+# Mshift.
+# Mhead is turned, so its fingers lie along the row. It is placed from the
+# lower right corner of its active area.
 
 SWITCH = {
-    # device    x         y
-    "Mfoot":  (1.0,     8.0),
-    "Mhead":  (-101.0,  -13.4),
-    "Mkeep":  (-15.0,   -9.0),
-    "Mchg":   (2.0,     -8.6),
-    "Mdis":   (2.0,     -18.0),
-    "Mb1p":   (6.0,     -6.6),
-    "Mb1n":   (6.0,     -18.0),
-    "Mb2p":   (10.0,    -12.6),
-    "Mb2n":   (10.0,    -18.0),
-    "Mshunt": (19.5,    -18.0),
-    "Menp":   (23.0,    -6.6),
-    "Menn":   (23.0,    -18.0),
-    "Minvp":  (27.0,    -6.6),
-    "Minvn":  (27.0,    -18.0),
-    "Mgp":    (31.5,    -12.6),
-    "Mgn":    (31.5,    -18.0),
+    # device    x         y        turn
+    "Mfoot":  (1.0,     8.0,     0),
+    "Mhead":  (-17.0,   -12.0,   1),
+    "Mkeep":  (-15.0,   -9.0,    0),
+    "Mchg":   (2.0,     -8.6,    0),
+    "Mdis":   (2.0,     -18.0,   0),
+    "Mb1p":   (6.0,     -6.6,    0),
+    "Mb1n":   (6.0,     -18.0,   0),
+    "Mb2p":   (10.0,    -12.6,   0),
+    "Mb2n":   (10.0,    -18.0,   0),
+    "Mshunt": (19.5,    -18.0,   0),
+    "Menp":   (23.0,    -6.6,    0),
+    "Menn":   (23.0,    -18.0,   0),
+    "Minvp":  (27.0,    -6.6,    0),
+    "Minvn":  (27.0,    -18.0,   0),
+    "Mgp":    (31.5,    -12.6,   0),
+    "Mgn":    (31.5,    -18.0,   0),
 }
 
-CAP_ROW    = 22.2       # Cdly and Cramp, from their lower edge to the strip's
-PLATE_ROW  = 19.0       # plate length of Cdly and Cramp
-GATE_BAND  = -13.9      # joined gates of the logic, contact pads from here
+CAP_ROW     = 22.2      # Cramp, from its lower edge to the strip's
+PLATE_ROW   = 19.0      # plate length of Cramp
+DELAY_ROW   = 24.7      # Cdly, from its lower edge to the strip's
+DELAY_PLATE = 22.5      # plate length of Cdly
+COLUMN_STEP = 2.0       # header columns, drain and source in turn
+COLUMN_SIDE = 1.0       # header column width
+GATE_BAND   = -13.9     # joined gates of the logic, contact pads from here
 
 
 def tab(strip, side):
@@ -952,7 +963,7 @@ def power_switch(bx, by, half, bias):
     vcc_lane, foot_lane = half.lane_vcc, half.lane_foot
     line_ref = bias.line_ref
 
-    devices = {name: Mos(name, bx + dx, by + dy) for name, (dx, dy) in SWITCH.items()}
+    devices = {name: Mos(name, bx + dx, by + dy, turn) for name, (dx, dy, turn) in SWITCH.items()}
     mfoot, mhead, mkeep = devices["Mfoot"], devices["Mhead"], devices["Mkeep"]
     mchg, mdis, mb1p, mb1n = (devices[name] for name in ("Mchg", "Mdis", "Mb1p", "Mb1n"))
     mb2p, mb2n, mshunt = devices["Mb2p"], devices["Mb2n"], devices["Mshunt"]
@@ -995,47 +1006,74 @@ def power_switch(bx, by, half, bias):
     # ------------------------------------------------------------------
     # Header row
     # ------------------------------------------------------------------
+    # Cdly runs the full height of the row, which keeps it narrow enough for
+    # the header beside it.
     cap_y = by - CAP_ROW
-    cdly = capacitor("Cdly", half.x0 + 2.9, cap_y, round(size("Cdly", "w") ** 2 / PLATE_ROW, 2))
+    cdly = capacitor("Cdly", half.x0 + 2.9, by - DELAY_ROW, round(size("Cdly", "w") ** 2 / DELAY_PLATE, 2))
     cramp = capacitor("Cramp", half.XR, cap_y, round(size("Cramp", "w") ** 2 / PLATE_ROW, 2))
     rdly = Resistor("Rdly", half.x0 + 2.0, by - 21.4, lying=True)
     rramp = Resistor("Rramp", cramp.right + 1.04 - size("Rramp", "l"), by - 21.4, lying=True)
 
-    # Header: drains up to the feed bar, sources down to the vcc bar, gates
-    # joined under the device
+    # Header bars, the feed bar above the fingers and the vcc bar below
     strips = mhead.strips
-    feed_bar = db.DBox(mhead.x, by - 2.9, bx - 8.66, by - 0.5)
-    for strip in strips[1::2]:
-        metal(1, strip.left, strip.top, strip.right, feed_bar.bottom)
+    sources, drains = strips[0::2], strips[1::2]
+    fingers = db.DBox(strips[0].left, strips[0].bottom - 0.07, strips[0].right, strips[-1].top + 0.07)
+    feed_bar = db.DBox(fingers.left, by - 2.9, bx - 8.66, by - 0.5)
     rated("feed", 2, feed_bar.height(),
           stack(feed_bar.left, feed_bar.bottom, feed_bar.right, feed_bar.top, 1, 4))
     # The bar widens upwards under the Cc1 plate, where Metal2 to Metal4 are
     # free, because any drop in it adds to the 7 ohm of the header.
     for level in (2, 3, 4):
-        metal(level, cc1.left - 7.0, feed_bar.top, feed_bar.right, by + 4.5)
-    vcc_bar = db.DBox(strips[0].left, by - 16.6, strips[-1].right, by - 14.4)
-    for strip in strips[0::2]:
-        metal(1, strip.left, vcc_bar.top, strip.right, strip.bottom)
+        metal(level, feed_bar.left, feed_bar.top, feed_bar.right, by + 4.5)
+    vcc_bar = db.DBox(fingers.left, by - 16.6, fingers.right, by - 14.4)
     stack(vcc_bar.left, vcc_bar.bottom, vcc_bar.right, vcc_bar.top, 1, 5)
     vcc_plate = db.DBox(vcc_bar.left, vcc_bar.bottom, vcc_bar.right, by - 1.0)
     metal(5, vcc_plate.left, vcc_plate.bottom, vcc_plate.right, vcc_plate.top)
     rated("vcc", 5, vcc_plate.height())
     label(5, "vcc", vcc_plate.center().x, vcc_plate.center().y)
+
+    # Header columns across the fingers, drains up into the feed bar and
+    # sources down into the vcc bar. Each strip gets a Metal1 pad under its
+    # Via1 row because the PCell's strips are too narrow for Via1.
+    count = int((fingers.width() - COLUMN_STEP + COLUMN_SIDE) // (2 * COLUMN_STEP))
+    start = fingers.center().x - (2 * COLUMN_STEP * (count - 1) + COLUMN_STEP) / 2
+    for index in range(2 * count):
+        left = start + index * COLUMN_STEP - COLUMN_SIDE / 2
+        right = left + COLUMN_SIDE
+        own = drains if index % 2 == 0 else sources
+        vias = 0
+        for strip in own:
+            middle = strip.center().y
+            metal(1, left, middle - 0.145, right, middle + 0.145)
+            vias += cuts(1, left, middle - 0.145, right, middle + 0.145)
+        if own is drains:
+            column = db.DBox(left, drains[0].center().y - 0.145, right, feed_bar.bottom)
+        else:
+            column = db.DBox(left, vcc_bar.top, right, sources[-1].center().y + 0.145)
+        stack(column.left, column.bottom, column.right, column.top, 2, 3)
+        share = 1.0 / count
+        rated("feed", 2, column.width(), vias, share)
+        rated("feed", 1, strips[0].height(), share=share / len(own))
+
+    # Header gates joined at the right end, contact beside the gate stack
     gates = mhead.gates
-    shape(POLY, gates[0].left, gates[0].bottom - 0.4, strips[-1].right + 0.855, gates[0].bottom)
-    head_gate = gate_contact(strips[-1].right + 0.63, gates[0].bottom - 0.6)
+    bar_left = gates[0].right
+    shape(POLY, bar_left, gates[0].bottom, bar_left + 0.4, gates[-1].top)
+    head_gate = gate_contact(bar_left + 0.625, by - 7.6)
     # one ntap row along the header, within 20 um of every finger (LU.a)
-    ntap = Part("ntap", strips[0].left + 81.6, by - 18.0, "ntap1", {"w": "1u", "l": "80u"}, turn=1)
+    ntap = Part("ntap", fingers.right - 1.0, by - 18.0, "ntap1", {"w": "1u", "l": "98u"}, turn=1)
     tap_metal = ntap.boxes(METAL[1])[0]
     metal(1, tap_metal.left, tap_metal.bottom, tap_metal.right, vcc_bar.bottom)
-    shape(NWELL, mhead.x - 0.62, by - 18.3, mhead.x + 83.92, by - 2.78)
+    shape(NWELL, fingers.left - 0.62, by - 18.3, fingers.right + 0.62, by - 2.78)
 
     # Feed to Rc1 and up to Rc1r
     feed_rc1, rc1r = half.feed_rc1, bias.rc1r
+    # The riser is a full via stack below the Rc1 landing, so its metals
+    # share the current before the landing's own Via1 rows.
     riser = db.DBox(bx - 14.66, feed_bar.top, feed_bar.right, feed_rc1.top)
     for level in (2, 3, 4):
         metal(level, riser.left, riser.bottom, riser.right, riser.top)
-    rated("feed", 2, riser.width())
+    rated("feed", 2, riser.width(), stack(riser.left, riser.bottom, riser.right, feed_rc1.bottom - 0.3, 1, 4))
     feed_lane = (bx + 14.3, bx + 16.5)
     trunk = db.DBox(feed_rc1.left, feed_rc1.bottom, feed_lane[1], feed_rc1.bottom + 3.0)
     metal(4, trunk.left, trunk.bottom, trunk.right, trunk.top)
@@ -1053,7 +1091,6 @@ def power_switch(bx, by, half, bias):
     left_stack = db.DBox(bx - 11.06, by - 8.0, bx - 9.36, by - 6.3)
     via_up(head_gate, 2)
     metal(2, head_gate.left, head_gate.bottom, left_stack.right, head_gate.top)
-    metal(2, left_stack.left, head_gate.bottom, left_stack.right, left_stack.top)
     metal(1, keep_gate.left, keep_gate.bottom, left_stack.left, keep_gate.top)
     metal(1, left_stack.left, keep_gate.bottom, left_stack.right, left_stack.top)
     cuts(1, left_stack.left, left_stack.bottom, left_stack.right, left_stack.top)
