@@ -145,11 +145,11 @@ the kit's devices only, as listed below.
 
 | Block | File | Function |
 |-------|------|----------|
-| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (20 emitters) with its 192 ohm rsil collector feed, Q2 gain stage (50 emitters, rsil ballasts and a shared rppd), Q1 collector bypass and snubber |
+| Darlington pair | `circuit/darlington_pair.spice` | Q1 follower (20 emitters) with its 185 ohm rsil collector feed from the header, Q2 gain stage (50 emitters, rsil ballasts and a shared rppd), Q1 collector bypass and snubber |
 | Cascode | `circuit/cascode.spice` | Q3 (20 emitters), rppd divider at 0.75 vcc, two 10 pF base bypass plates and a snubber at each Q3 base |
 | Feedback | `circuit/feedback.spice` | Rf (270 ohm, 4 um wide) with 5 fF in parallel, 16.5 pF Cfb, 6.4 ohm Rout, RC dampers at both ports |
-| Bias mirror | `circuit/bias_mirror.spice` | replica Q1r and Q2r, all-rsil replica ballast, level shift, Rb and its scaled copy, loop compensation |
-| Power switch | `circuit/power_switch.spice` | sg13_hv inverter, reference shunt and divider foot switch |
+| Bias mirror | `circuit/bias_mirror.spice` | replica Q1r and Q2r, all-rsil replica ballast, an sg13_hv NMOS level shift gated by the Q1r base, Rb and its scaled copy, loop compensation |
+| Power switch | `circuit/power_switch.spice` | sg13_hv enable inverters, weak reference shunt, delayed-off enable for the divider foot switch, and the PMOS header that feeds the follower collectors (feed), with its gate ramp and a weak pull-down on feed |
 | Top | `circuit/gain_block.spice` | the five blocks |
 
 The layout is drawn by `layout/gain_block.py`, one KLayout Python script on
@@ -171,7 +171,7 @@ The top cell `gain_block` has the ports below.
 |------|-----------|----------|
 | in | input | RF input, DC coupled at the core, sits at the collector voltage |
 | out | output | RF output, fed from vcc through the off-chip choke |
-| iref | input | 100 uA reference current, sunk by the replica |
+| iref | input | 100 uA reference current, sunk by the replica; present before en rises and while en is high |
 | en | input | high enables the amplifier |
 | vcc | supply | 2.375 V to 2.625 V |
 | gnd | supply | ground and substrate |
@@ -191,7 +191,7 @@ Two commands do the whole set-up and work on a fresh machine:
 | Command | What it does |
 |---------|--------------|
 | `make sim` | installs the Python packages, draws the layout, simulates the extracted amplifier at the typical corner (S-parameters, noise, transient gain, bias) and prints its main figures |
-| `make test` | installs the Python packages, runs the pytest checks, draws the layout, then `signoff run` whole on every configuration in `signoff/` |
+| `make test` | installs the Python packages, runs the pytest checks, draws the layout, runs the kit's antenna deck on it (`make antenna`), then `signoff run` whole on every configuration in `signoff/` |
 
 `make sim CORNER=ss_cold` runs the same benches at another corner. CI runs
 `.ci/run`, which installs what it uses and calls `make test`. `make layout`
