@@ -511,8 +511,8 @@ schematic.
 
 None is built. The datasheet states the order as an operating condition:
 the reference is present before the enable rises and stays present while
-it is high. The case is a row of the reference-loss bench with its figures
-in the pending list.
+it is high. The case is the reference_loss bench, whose rows loss_q1 and
+loss_q1r stand in the pending list with their extracted figures.
 
 29. A supply dip past the header gate driver's rating
 -----------------------------------------------------
@@ -562,3 +562,29 @@ P1dB at ff_hot. They are now 3.5 um by 6.28 um, 15.06 ohm at typical
 against 15.05 ohm before (the rsil model's end resistance does not scale
 with width), and carry 1.83 mA/um. Extracted, signoff sim runs of
 2026-12-23.
+
+32. Operating point lost at ss_cold
+-----------------------------------
+
+With the header in, the noise bench's operating point failed at ss_cold on
+the extracted layout. Dynamic and true gmin stepping both failed with a
+singular matrix, and the noise analysis then had no bias point. A larger
+iteration limit or more gmin and source steps did not help. A 1 Tohm shunt
+from every node to ground (the simulator option rshunt) lets it converge,
+and is set for every bench in both configurations. It leaks about 2.5 pA a
+node. The noise figure at tt is 3.7065 dB with and without it, and at
+ss_cold it converges to 3.08 dB. Extracted, signoff sim runs of 2026-12-24.
+
+33. Transient benches slowed by the header's fingers
+----------------------------------------------------
+
+The header was first drawn as one PCell of 100 fingers of 10 um. The
+extraction gives each finger as an instance of its own, so every transient
+bench carried 100 more PSP devices, and the p1db bench took about 25 minutes
+a corner against about 5 before, which would have taken CI past an hour.
+With the 100 instances merged into one, 20 ns of the p1db bench ran in
+11.4 s against 27.6 s. The header is now drawn as ten fingers of 100 um,
+turned along the header row, so the extraction gives ten instances. Its
+on-resistance at tt is 6.71 ohm against 6.59 ohm. The edge decks also step
+at 1 ns at most instead of 0.2 ns, which moves the peaks by under 15 mV
+(ss_cold, extracted) and runs the slowest corner about four times faster.

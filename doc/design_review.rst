@@ -9,14 +9,18 @@ built and run at the range crossings (section 3), and the change that
 mended it was reviewed before it was committed, by a reviewer who had only
 the specification and the changed design (section 4). The amplifier as
 signed off and the plan to repair its ratings were then read again
-(section 5). The last column names the bench or configuration that now
-covers each case. In sections 1 to 4 it gives the figure, for the layout as
-first signed off, from the
+(section 5), the sequenced enable was reviewed before it was built
+(section 6), the ratings work and the revised edge plan were read again
+(section 7), and the sequenced collector supply that mends the edges was
+reviewed before it was drawn (section 8). The last column names the bench
+or configuration that now covers each case. In sections 1 to 4 it gives the
+figure, for the layout as first signed off, from the
 ``signoff run signoff/gain_block.toml`` run of 2026-12-23 on the extracted
 layout, at the typical corner unless a corner is named, or from the
-``make crossings`` run of the same day, also extracted. Sections 5 and 6
-give the figures of the clean-clone ``signoff run`` of 2026-12-23 on the
-redrawn layout, extracted.
+``make crossings`` run of the same day, also extracted. Sections 5 to 8
+give the figures of the ``signoff run signoff/gain_block.toml`` run of
+2026-12-24 on commit 5e5b7bcfdb, extracted, with the sequenced collector
+supply drawn.
 
 1. Findings on the plan
 -----------------------
@@ -341,11 +345,11 @@ alone, which is not built, are left out.
        reversed base current under a fifteenth of the divider current. A
        clamp whose level follows the bias was designed for the Q1
        collector (finding 36) and is not built (row 41).
-     - edge rows, every corner. Open: Q1 at 2.46 V (tt) and 2.59 V
-       (ff_hot) rising, 2.57 V falling, Q1r at 1.90 V (ff_hot), all in
-       the pending list. Met: Q2 rising 1.35 V, Q2r, Q3 at most 1.51 V
-       and its reversed base current at 0.018 of a fifteenth of the
-       divider current (ss_cold)
+     - edge rows, every corner, with the sequenced collector supply of
+       row 47 in place of the clamp: Q1 at most 1.24 V, Q1r 1.23 V, Q2
+       1.35 V (ff_hot), Q2r 1.12 V and Q3 2.10 V (ss_cold), with its
+       reversed base current at 0.75 of a fifteenth of the divider current
+       (ff_hot), met
    * - 26
      - On the falling enable edge at tt (extracted), the open foot switch
        lets Rtop lift the Q3 base by 63 % in 14.8 ns while the Q2 current
@@ -355,8 +359,8 @@ alone, which is not built, are left out.
      - The gate drive of the divider foot switch is delayed on the disable
        edge, so that the switch opens after the gain stage is off
        (finding 37). Designed with the clamp and not built (row 41).
-     - edge_fall_q2 and edge_fall_q3, every corner. Open: Q2 at 1.70 V
-       (tt) and 1.93 V (ff_hot), in the pending list. Q3 at most 1.51 V
+     - edge_fall_q2 and edge_fall_q3, every corner, with the delayed foot
+       drive of row 48: Q2 at most 1.35 V (ff_hot), Q3 at most 2.10 V
        (ss_cold), met
    * - 27
      - Q1 peaks at 1.48 V at P1dB at ff_hot against 1.4 V, the one item on
@@ -396,8 +400,8 @@ alone, which is not built, are left out.
        the kit's rule for each material.
      - density_rf, density_rout, density_ballast, density_r1 and
        density_rc1, every corner. Rf 1.12 mA/um, Rout 1.44, R1 1.04 and
-       Rc1 1.37 at worst, met. The ballasts carry 2.14 mA/um at ff_hot
-       against 2.0, open in the pending list
+       Rc1 1.37 at worst, met. The ballasts, 3.5 um wide since row 49,
+       carry 1.84 mA/um at ff_hot, met
    * - 30
      - The mu row stops at 40 GHz. 100 pH between the Q3 base terminals
        and the rest of the base node gives mu' 0.61 at 50 GHz at tt while
@@ -409,8 +413,8 @@ alone, which is not built, are left out.
      - A row on mu from 10 MHz to 100 GHz on the extracted netlist with the
        drawn paths' inductance, and the device-side path of the Q3 base
        added to the inductance bench.
-     - stability_100g, every corner: 1.055 at tt, 1.045 at ff_hot, open
-       in the pending list
+     - stability_100g, every corner: at least 1.054 (ff_hot) with the
+       shorter input damper of row 49, met
    * - 31
      - Q2r sits 6 um from both Q3 devices (13 mW each), outside the Q2
        row. A rise of 3 K on Q2r moves the Q2 current by 1.9 %, which no
@@ -456,7 +460,7 @@ alone, which is not built, are left out.
      - The project overview and the datasheet (section 6) say which DRC
        rule groups ran and which did not, and why.
      - drc of the layout configuration: no violation of the main rule
-       deck
+       deck. The antenna rules run in make antenna (row 54)
    * - 36
      - A header switch in the Q1 collector feed, driven from the enable,
        closes within tens of ns while the bias takes 0.35 us to ramp. Even
@@ -470,9 +474,10 @@ alone, which is not built, are left out.
      - The Q1 collector is held by a clamp whose level follows the bias
        rather than the enable pin. Designed, reviewed and not built
        (row 41).
-     - edge_rise_q1 and edge_fall_q1, every corner: open in the pending
-       list, with the reversed Q1 base current of 8.7 uA (tt) and 21.6 uA
-       (ff_hot)
+     - edge_rise_q1 and edge_fall_q1, every corner: at most 1.24 V
+       (ff_hot) with the header of row 47, which turns the collector
+       supply on after the bias has settled, met. No reversed Q1 base
+       current on the edges
    * - 37
      - Opening Rtop on the disable edge lets the Q3 base decay through Rbot
        into about 21 pF (40 ns), while the Darlington takes 20 ns to 30 ns
@@ -486,8 +491,8 @@ alone, which is not built, are left out.
        resistive base feeds, BVcbo for Q3 with its reversed base current
        under a fifteenth of the divider current. The delayed drive is
        designed and not built (row 41).
-     - edge_fall_q2, every corner: open at 1.93 V (ff_hot). edge_fall_q3
-       at most 1.51 V and edge_q3_base at most 0.018, met
+     - edge_fall_q2, every corner: at most 1.35 V (ff_hot), met.
+       edge_fall_q3 at most 2.10 V and edge_q3_base at most 0.75, met
    * - 38
      - An rsil Rc1 sized for the present drop at ss_cold is 204 ohm at
        27 C. rsil spreads wider than rppd (+/-14 % against +/-10 %), so at
@@ -535,8 +540,9 @@ rows 41 and 42.
      - A device that pulls c1 down through Rc1 carries vcc less Ic x 192
        ohm, so it needs a cascode whose base is b3, judged against BVcbo.
        Not built (design notes, entry 26).
-     - open: edge_rise_q1, edge_fall_q1, edge_rise_q1r and edge_fall_q1r
-       stay in the pending list
+     - no clamp is built. The sequenced collector supply of row 47
+       replaces it: edge rows, every corner, Q1 at most 1.24 V and Q1r
+       1.23 V (ff_hot), met
    * - 42
      - With the enable held low while vcc ramps and the reference powered,
        the weak shunt lets the reference charge the bases. Q1 reaches
@@ -546,7 +552,10 @@ rows 41 and 42.
      - A second shunt on the inverted delayed enable holds the reference
        once the delay has run out (2 us and 10 us ramps then pass), and
        the reference must follow vcc at power-up. Not built.
-     - open, with row 41
+     - the header is off while the enable is low, so Q1 cannot conduct.
+       Section 8 ran vcc ramps of 0.1 us to 200 us with the enable low on
+       the schematic, where only Q1r passes its threshold, saturated at
+       under 0.01 V. No bench of the project ramps vcc
    * - 43
      - Beyond +10 dBm output the Q3 base current reverses: -0.34 mA at
        +11.9 dBm (ff_hot) and -1.26 mA at +12.4 dBm (ss_cold), against a
@@ -555,7 +564,9 @@ rows 41 and 42.
      - medium
      - The figure must be shown at the simulated P1dB at every corner, and
        b3 stiffened if it fails there. No row reads it yet.
-     - open: listed in the pending list as q3_base_at_p1db
+     - q3_base_p1db, every corner: the signed average over the analysed
+       window is forward, 0.91 (ss_cold) to 4.53 (ss_hot) fifteenths,
+       open in the pending list (rows 50 and 58)
    * - 44
      - With fast HBTs against slow resistors at 85 C and 2.625 V, Q1r
        reaches 1.414 V on the falling edge, because Rc1r stays rppd while
@@ -563,10 +574,254 @@ rows 41 and 42.
      - low
      - Rc1r of rsil, or a lower replica clamp ratio. Part of the clamp
        redesign.
-     - open, with row 41
+     - Rc1r stays rppd. The header holds Q1r on the edges at the five
+       corners (edge_fall_q1r at most 1.23 V at ff_hot, met). The edge
+       benches were not run at that crossing
    * - 45
      - A 10 us enable fall at ff_hot stops the solver with the gear method.
      - low
-     - The edge bench uses 1 ns edges and the default method, with which
-       its runs complete at every corner.
+     - The edge benches use 1 ns edges, the default method and steps of
+       at most 1 ns, with which their runs complete at every corner.
      - edges bench, every corner
+
+7. Review of the ratings work and of the revised edge plan
+----------------------------------------------------------
+
+The ratings work was read as built and run on a clean clone, and its edge,
+density and inductance benches were run at the five corners. An exploratory
+schematic study of collector clamps and of a sequenced collector supply
+followed, and the revised plan was read by a second reviewer, who ran the
+study's schematic copies at the five corners with cases of its own (Design
+review of the architecture, sections Review of the ratings work and Review
+of the revised edge plan). Neither review's decks are kept in the project.
+The last column gives the figures of the ``signoff run signoff/gain_block.toml`` run of 2026-12-24 on commit 5e5b7bcfdb, extracted, unless it names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - Every device was judged while its collector current was above
+       0.1 mA. Q2r has one emitter at 95 uA and never gets there, so
+       edge_rise_q2r read 0 V and met. At 5 uA per emitter, Q1r reached
+       2.46 V (tt) and Q2r 1.50 V (tt).
+     - high
+     - Each device is judged above the lower of 0.1 mA and 5 uA per
+       emitter (Q1r and Q2r at 5 uA). A device that never crosses its
+       threshold inside a window is an error, not a zero.
+     - edge_rise_q1r, edge_fall_q1r, edge_rise_q2r and edge_fall_q2r,
+       every corner: Q1r at most 1.23 V (ff_hot), Q2r at most 1.12 V (ss_cold), met. pytest
+       checks of the edge measurement, which fail on a device that never
+       conducts
+   * - 47
+     - An always-on PMOS clamp on c1 with its gate on a fraction of the
+       reference node misses the rising edge at ss_cold (1.67 V) or
+       conducts at DC at ff_hot (0.71 mA), because c1 less the reference
+       moves by about 0.4 V over the corners. An armed clamp leaves Q1r at
+       1.46 V to 1.64 V on the falling edge.
+     - high
+     - No clamp. Rc1 and Rc1r hang from an sg13_hv PMOS header whose gate
+       ramps over microseconds after the enable rises and which opens
+       first when it falls (design notes, entry 27).
+     - edge_rise_q1, edge_fall_q1, edge_rise_q1r and edge_fall_q1r, every
+       corner: Q1 at most 1.24 V (ff_hot), Q1r at most 1.23 V (ff_hot), met
+   * - 48
+     - The disable edge of Q2 was tied to the clamp redesign, although a
+       delayed-off foot drive alone holds Q2 at 1.18 V (tt) and 1.36 V
+       (ff_hot).
+     - medium
+     - The foot switch runs on a delayed-off enable (charged at once,
+       discharged through 83 kohm into 2.9 pF, two inverters). It opens
+       159 ns to 238 ns after the enable falls and closes within 15 ns of
+       its rise (schematic study).
+     - edge_fall_q2, every corner: 1.35 V at ff_hot, met
+   * - 49
+     - mu to 100 GHz with the drawn paths' parasitics is 1.045 at ff_hot,
+       near 50 GHz, with |S11| -0.64 dB and |S22| -1.97 dB.
+     - medium
+     - The input damper's rsil is 4.0 um long, 36 ohm at 27 C (was 50
+       ohm), design notes, entry 31. P1dB, OIP3 and the mismatch rows
+       were run again with it.
+     - stability_100g, every corner: at least 1.054 (ff_hot), met. s11 at ss_hot
+       -12.75 dB, bandwidth 10.99 GHz, met
+   * - 50
+     - The review table said that the reversed Q3 base current beyond
+       +10 dBm is in the pending list as q3_base_at_p1db. No such row and
+       no bench figure existed.
+     - medium
+     - A row of the project's own on the density bench (row 58).
+     - q3_base_p1db, every corner: see row 58
+   * - 51
+     - The curves, Touchstone files and 32-tone result were made before Rc1,
+       Rf and the Q2 base feed changed, and the ss_hot file's header gave
+       figures that the run no longer gave.
+     - medium
+     - Made again from the final circuit by make plots, make touchstone and
+       make multitone. Each generated file names its run, date and commit.
+     - make touchstone, make plots and make multitone of 2026-12-24 on the final circuit, extracted. Each file names its commit
+   * - 52
+     - The datasheet said that Q1 exceeds BVceo at ff_hot (its table gave
+       1.32 V, met) and gave a bias spread of 4.1 % (table 2.8 %). Design
+       notes, entry 22, labelled extracted figures as schematic. The
+       pending rows cited three arrangements of one entry as entries 22,
+       23 and 26. The edge bench set the gear method under a comment about
+       clamps that were not built.
+     - low
+     - Both datasheet sentences now quote the run's figures, entry 22 names
+       the extracted layout, the pending rows cite the attempts of entries
+       28 and 30 by number, and the edge bench uses the default method
+       with steps of at most 1 ns, whose comment says why.
+     - the datasheet, sections 5 and 10, and the pending list
+   * - 53
+     - With Q1r's or Q2r's collector and emitter columns swapped, Q2's
+       emitter read from e1, or the fall window started at the rise, all 20
+       tests of the edge measurement still passed.
+     - medium
+     - The test record has distinct non-zero voltages on every terminal,
+       and the falling figure lies below the rising one for some devices
+       and above it for others.
+     - pytest checks of the edge measurement. Copies of it with each of
+       those four slips were run by hand against the tests, and each
+       failed at least one test
+   * - 54
+     - The sign-off command runs no antenna rules, and the project ran
+       none, while the enable net and the switch devices put MOS gates on
+       routed metal.
+     - low
+     - make antenna runs the kit's antenna deck on the drawn cell with
+       KLayout on one thread, in make test, and fails on any violation or
+       unread report. The pending list keeps a row whose reason starts
+       with 'tool:'.
+     - make antenna: 31 rules, no violation
+   * - 55
+     - With the header, Q1 and Q1r stay at their settled Vce on both edges,
+       but Q2r reaches 1.83 V (tt) to 2.07 V (ss_cold) on the rising edge,
+       because the saturated Q1r's base current holds the reference up
+       while Q2r conducts its first microamperes.
+     - high
+     - The level shift of Q2r is an sg13_hv NMOS whose gate is the Q1r
+       base, so c2r stays a threshold below b1r while Q1r is saturated
+       (design notes, entry 27).
+     - edge_rise_q2r and edge_fall_q2r, every corner: at most 1.12 V (ss_cold), met
+   * - 56
+     - With the enable high and the reference removed, Q1 and Q1r settle in
+       avalanche at 1.67 V with 1.92 mA and 1.71 V. No bench removed the
+       reference while enabled.
+     - high
+     - Three detectors that would turn the header off were run on the
+       schematic (design notes, entry 28). None is built. The datasheet
+       states the order of reference and enable as an operating
+       condition.
+     - reference_loss bench, rows loss_q1 and loss_q1r, every corner:
+       Q1 at 1.53 V to 1.68 V (skew_hot), Q1r at 1.53 V to 1.75 V (ss_hot), open in the pending list
+   * - 57
+     - A delayed shunt without the header sends Q2 to 1.95 V (ff_hot) on
+       the falling edge.
+     - medium
+     - The shunt acts on the undelayed enable and is weak (1 um, about
+       0.33 mA), and the foot opens on the delayed enable, after the
+       header and the shunt.
+     - edge_fall_q2, every corner: see row 48
+   * - 58
+     - Read on instantaneous samples, the Q3 base current carries the
+       2 GHz displacement current through Cb3 and reaches 2.2 mA at
+       +9.9 dBm (tt).
+     - medium
+     - The row is the signed average Q3 base current over the analysed
+       window of the p1db step nearest P1dB, in fifteenths of the divider
+       current, with the shift of b3 printed. It is forward at every
+       corner, because Q3 saturates at compression, and a stiffer divider
+       lets it saturate deeper (design notes, entry 30).
+     - q3_base_p1db, every corner: 0.91 (ss_cold) to 4.53 (ss_hot) fifteenths, open in the pending list
+   * - 59
+     - The header's gate ramps for about 6.8 us at ss_cold, while the edge
+       bench fell at 5 us, and the start-up row read the output current,
+       which settles before the header does.
+     - low
+     - The edge bench falls at 15 us, and the start-up bench prints the
+       time until Vce1 is within 2 % of its settled value.
+     - startup_follower, every corner: at most 2.45 us (ss_cold), met
+   * - 60
+     - At ss_cold the reference node reached 2.129 V for about 51 ns
+       during the ramp, against 2.125 V. The row read only the settled
+       value.
+     - low
+     - The start-up bench prints the peak of the reference node after the
+       enable.
+     - startup_reference_peak, every corner: at most 2.046 V (ss_cold), met
+
+8. Review of the sequenced collector supply
+-------------------------------------------
+
+The sequenced collector supply, the delayed-off enable and the new level
+shift of design notes, entry 27, were given with the specification to a
+reviewer who had no part in them, before they were merged into the
+amplifier. The layout was drawn on the same netlist while the review ran,
+and the fix of row 61 was drawn after it. The reviewer
+ran the schematic study decks and about 200 cases of its own at the five
+corners, both enable edges, an enable pulse shorter than the header's ramp,
+re-enables 20 ns to 300 ns after the fall, glitches, slow enable edges, vcc
+ramps of 0.1 us to 200 us with the enable low, tied to vcc and driven high,
+supply dips, the reference removed and restored while enabled, and
+compression. Its decks are not kept in the project. Every figure of the
+design that it ran again was reproduced, except the reference peak, which
+held only for the 2 us supply ramp of the design's own case (row 63). The
+re-enables, glitches,
+short pulse, slow edges and enable-low ramps held every device within its
+rating (Q1 at most 1.05 V, Q2 1.36 V, Q1r 1.29 V, Q2r 0.88 V). Re-enables at
+500 ns to 3 us, compression while the header ramps and mismatch at corners
+other than ss_cold and ff_hot were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - A vcc dip to 0 V in 100 ns, held 1 us, with the enable held high by
+       its own driver takes Mgp, the PMOS that pulls the header gate to
+       vcc, to 5.12 V gate-to-drain at ff_hot (4.66 V to 4.91 V elsewhere)
+       against 3.0 V. Cramp pulls the header gate below ground with vcc
+       while Mgp's gate stays at the enable pin.
+     - high
+     - Mgp and Mgn are driven from the enable buffered inside the vcc
+       domain by two added devices (design notes, entry 29).
+     - supply_dip bench, every corner: mos_stress_dip at most 2.63 V (ff_hot),
+       and every HBT within its rating (rows dip_q1 to dip_q3_base), met
+   * - 62
+     - With the reference removed while enabled, Q1 and Q1r hold
+       themselves on by avalanche at 1.61 V to 1.82 V and 1.70 V to 1.85 V,
+       as before the change. Their reversed base currents hold the
+       reference node at 1.21 V (tt).
+     - high
+     - As row 56: three detectors recorded, none built, and an operating
+       condition in the datasheet. The reviewer proposed keying the
+       header on the Q2r current or on c2r. Attempt 3 of entry 28 keyed it
+       on the Q1r emitter and failed on convergence.
+     - loss_q1 and loss_q1r, every corner: open in the pending list
+   * - 63
+     - During a slow vcc ramp (20 us to 200 us) at ss_cold the reference
+       node reaches 2.149 V while vcc is at 1.47 V, against 2.125 V. The
+       circuit before the change gives 2.150 V.
+     - medium
+     - The reference headroom applies with vcc in its range, which the
+       datasheet states (section 2). The start-up bench, with vcc at its
+       corner value, holds the peak after the enable.
+     - startup_reference_peak, every corner: see row 60. No bench ramps
+       vcc slowly
+   * - 64
+     - Edge runs on mismatch models at ff_hot stop with a time step too
+       small at the falling edge (two seeds).
+     - low
+     - None yet. The edge benches run no mismatch samples in CI.
+     - open, no mismatch run of the edge benches

@@ -11,10 +11,16 @@ with temperature. A scaled replica of the Darlington, whose follower base is
 tied to its own output collector so that it is its own beta helper, turns a
 100 uA reference into the bias. Its all-rsil ballast makes the output-stage
 current rise with temperature. The follower's collector is fed through
-192 ohm of rsil, whose drop grows with temperature as the Darlington's base
+185 ohm of rsil, whose drop grows with temperature as the Darlington's base
 falls, so the follower's Vce at compression stays inside its rating fast and
-hot. An sg13_hv switch removes every bias current when the enable is low. It runs from 2.5 V +/- 5 % over -40 C to 85 C and
-draws 24 mA.
+hot. The collector feeds of the follower and its replica hang from an
+sg13_hv PMOS header that ramps on over microseconds after the enable rises,
+once the bias has settled, and opens first when it falls, so no HBT conducts
+with its collector near the supply on an enable edge. An sg13_hv switch
+removes every bias current when the enable is low, and opens the cascode
+divider only after the gain stage is off. It runs from 2.5 V +/- 5 % over
+-40 C to 85 C and draws 24 mA. The reference must be present before the
+enable rises and while it is high.
 
 ```
             +---------------- Rf || Cf ------------------------+
@@ -30,37 +36,37 @@ draws 24 mA.
 ## 1. Results
 
 The table gives every row of the specification as judged by
-`signoff run signoff/gain_block.toml` (signoff 1.6c, 2026-12-23). The whole
-amplifier is drawn as one cell, so every figure comes from its extracted
-netlist (capacitance only), with the kit's device models, at the five
-corners of the specification, except the model rows, which are measured on
-the real-number model fitted on that netlist. Typical is the tt corner, and
-worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot, 2.375 V) and
-skew_hot (slow HBTs against fast passives, hot, 2.375 V).
+`signoff run signoff/gain_block.toml` (signoff 1.6c, 2026-12-24, on commit
+5e5b7bcfdb). The whole amplifier is drawn as one cell, so every figure comes
+from its extracted netlist (capacitance only), with the kit's device models,
+at the five corners of the specification, except the model rows, which are
+measured on the real-number model fitted on that netlist. Typical is the tt
+corner, and worst is the worst of tt, ss_cold, ff_hot, ss_hot (slow, hot,
+2.375 V) and skew_hot (slow HBTs against fast passives, hot, 2.375 V).
 
 | Row | Limit | Typical | Worst | Worst at | Source | Status |
 |-----|-------|---------|-------|----------|--------|--------|
-| s21, S21 at 2 GHz | 11.0 to 14.0 dB | 12.58 dB | 11.63 dB | skew_hot | extracted | met |
-| bandwidth, upper -3 dB frequency | at least 10 GHz | 13.76 GHz | 11.30 GHz | ss_hot | extracted | met |
-| s11, 0.1 to 6 GHz | at most -10 dB | -18.17 dB | -14.08 dB | ss_hot | extracted | met |
-| s22, 0.1 to 6 GHz | at most -10 dB | -16.22 dB | -10.88 dB | ss_hot | extracted | met |
-| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.118 | 1.101 | skew_hot | extracted | met |
-| noise_figure at 2 GHz | at most 5.5 dB | 3.72 dB | 4.71 dB | skew_hot | extracted | met |
-| oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.60 dBm | +21.10 dBm | skew_hot | extracted | met |
-| p1db, output (stretch) | at least +5 dBm | +10.65 dBm | +9.38 dBm | skew_hot | extracted | met |
+| s21, S21 at 2 GHz | 11.0 to 14.0 dB | 12.59 dB | 11.65 dB | skew_hot | extracted | met |
+| bandwidth, upper -3 dB frequency | at least 10 GHz | 13.51 GHz | 10.99 GHz | ss_hot | extracted | met |
+| s11, 0.1 to 6 GHz | at most -10 dB | -16.95 dB | -12.75 dB | ss_hot | extracted | met |
+| s22, 0.1 to 6 GHz | at most -10 dB | -16.07 dB | -10.72 dB | ss_hot | extracted | met |
+| stability, mu and mu' from 10 MHz to 40 GHz | at least 1.05 | 1.115 | 1.097 | skew_hot | extracted | met |
+| noise_figure at 2 GHz | at most 5.5 dB | 3.71 dB | 4.70 dB | skew_hot | extracted | met |
+| oip3, two-tone, -20 dBm per tone | at least +13 dBm | +23.63 dBm | +21.16 dBm | skew_hot | extracted | met |
+| p1db, output (stretch) | at least +5 dBm | +10.67 dBm | +9.43 dBm | skew_hot | extracted | met |
 | vce_follower, Q1 peak at P1dB (reported) | at most 1.4 V | 1.18 V | 1.32 V | ff_hot | extracted | met |
 | vce_gain, Q2 peak at P1dB (reported) | at most 1.4 V | 1.19 V | 1.36 V | ff_hot | extracted | met |
 | vce_cascode, Q3 peak at P1dB (reported) | at most 3.8 V | 2.37 V | 2.45 V | ss_cold | extracted | met |
 | vce_replica_follower, Q1r peak (reported) | at most 1.4 V | 0.89 V | 1.12 V | ff_hot | extracted | met |
-| vce_replica_output, Q2r peak (reported) | at most 1.4 V | 1.10 V | 1.19 V | ss_cold | extracted | met |
-| dc_power, enabled | at most 95 mW | 60.6 mW | | tt only | extracted | met |
+| vce_replica_output, Q2r peak (reported) | at most 1.4 V | 0.71 V | 0.75 V | ss_cold | extracted | met |
+| dc_power, enabled | at most 95 mW | 60.7 mW | | tt only | extracted | met |
 | reference_headroom, slow and cold | at most 2.125 V | | 1.902 V | ss_cold only | extracted | met |
-| bias_spread, sigma/mean of 30 mismatch samples (reported) | none | 2.8 % | | tt | extracted | measured |
-| function_typical, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.58 dB | | tt only | extracted | met |
-| function, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.58 dB | 11.62 dB | skew_hot | extracted | met |
-| power_down, vcc current with the enable low | at most 10 uA | 0.008 uA | 0.024 uA | ss_hot | extracted | met |
-| startup, enable to 2 % of the output current | at most 10 us | 1.46 us | 1.81 us | ss_hot | extracted | met |
-| model_oip3, model OIP3 against the transistor two-tone | at most 2.0 dB | 0.90 dB | 1.43 dB | ss_cold | model | met |
+| bias_spread, sigma/mean of 30 mismatch samples (reported) | none | 3.5 % | | tt | extracted | measured |
+| function_typical, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.59 dB | | tt only | extracted | met |
+| function, transient gain at 2 GHz | 11.0 to 14.0 dB | 12.59 dB | 11.64 dB | skew_hot | extracted | met |
+| power_down, vcc current with the enable low | at most 10 uA | 0.008 uA | 0.025 uA | ss_hot | extracted | met |
+| startup, enable to 2 % of the output current | at most 10 us | 1.60 us | 2.07 us | ss_hot | extracted | met |
+| model_oip3, model OIP3 against the transistor two-tone | at most 2.0 dB | 0.93 dB | 1.46 dB | ss_cold | model | met |
 
 The project adds rows of its own to the same run. They are judged like the
 specification's, and the reported ones gate nothing. The table gives their
@@ -68,31 +74,43 @@ figures from the same run.
 
 | Row | Limit | Typical | Worst | Worst at | Status |
 |-----|-------|---------|-------|----------|--------|
-| s21_mismatch, S21 in each of 30 mismatch samples | 11.0 to 14.0 dB | | 12.47 to 12.64 dB | tt | met |
-| stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.113 | tt | met |
-| stability_inductance, mu to 40 GHz with the drawn paths' inductance and the input routes | at least 1.05 | 1.071 | 1.059 | skew_hot | met |
-| stability_100g, mu to 100 GHz with the same parasitics | at least 1.05 | 1.055 | 1.045 | ff_hot | missed at ff_hot, pending |
-| noise_figure_routes, noise figure at 2 GHz with the input routes' resistance | at most 5.5 dB | 3.81 dB | 4.80 dB | skew_hot | met |
-| bias_loop_margin, replica loop phase margin from a loop-break | at least 45 deg | 116.5 deg | 109.6 deg | ss_cold | met |
-| bias_loop_crossover, replica loop unity-gain frequency | at most 10 MHz | 5.38 MHz | 6.30 MHz | ss_cold | met |
-| bias_overshoot, 10 % reference step | at most 10 % | 0.0002 % | 0.0002 % | tt | met |
-| bias_settling, 10 % reference step | at most 3 us | 0.99 us | 1.33 us | ss_hot | met |
+| s21_mismatch, S21 in each of 30 mismatch samples | 11.0 to 14.0 dB | | 12.52 to 12.73 dB | tt | met |
+| stability_mismatch, mu in each of 30 mismatch samples | at least 1.05 | | 1.111 | tt | met |
+| stability_inductance, mu to 40 GHz with the drawn paths' inductance and the input routes | at least 1.05 | 1.079 | 1.062 | skew_hot | met |
+| stability_100g, mu to 100 GHz with the same parasitics | at least 1.05 | 1.064 | 1.054 | ff_hot | met |
+| noise_figure_routes, noise figure at 2 GHz with the input routes' resistance | at most 5.5 dB | 3.80 dB | 4.79 dB | skew_hot | met |
+| bias_loop_margin, replica loop phase margin from a loop-break | at least 45 deg | 116.6 deg | 109.7 deg | ss_cold | met |
+| bias_loop_crossover, replica loop unity-gain frequency | at most 10 MHz | 5.02 MHz | 5.86 MHz | ss_cold | met |
+| bias_settling, 10 % reference step | at most 3 us | 0.98 us | 1.32 us | ss_hot | met |
+| bias_overshoot, 10 % reference step | at most 10 % | 0.0001 % | 0.0001 % | tt | met |
 | startup_final, settled current against an amplifier enabled throughout | at most 1 % | 0 % | 0 % | every corner | met |
+| startup_follower, enable to Vce1 within 2 % of its settled value | at most 10 us | 0.79 us | 2.45 us | ss_cold | met |
+| startup_reference_peak, reference node after the enable | at most 2.125 V | 1.780 V | 2.046 V | ss_cold | met |
+| edge_rise_q1, edge_fall_q1, Q1 over the enable edges above 0.1 mA | at most 1.4 V | 0.84 V, 0.79 V | 1.24 V, 0.94 V | ff_hot, ff_hot | met |
+| edge_rise_q2, edge_fall_q2, Q2 above 0.1 mA | at most 1.4 V | 1.17 V, 1.15 V | 1.35 V, 1.35 V | ff_hot, ff_hot | met |
+| edge_rise_q1r, edge_fall_q1r, Q1r above 5 uA | at most 1.4 V | 0.88 V, 0.98 V | 1.14 V, 1.23 V | ff_hot, ff_hot | met |
+| edge_rise_q2r, edge_fall_q2r, Q2r above 5 uA | at most 1.4 V | 1.05 V, 0.77 V | 1.12 V, 0.82 V | ss_cold, ss_cold | met |
+| edge_rise_q3, edge_fall_q3, Q3 above 0.1 mA | at most 3.8 V | 1.37 V, 2.07 V | 1.43 V, 2.10 V | ss_cold, ss_cold | met |
+| edge_q3_base, Q3 reversed base current in fifteenths of the divider current | at most 1.0 | 0.66 | 0.75 | ff_hot | met |
+| mos_stress_edges, sg13_hv MOS largest Vgs, Vds or Vgd over the edges | at most 3.0 V | 2.56 V | 2.67 V | ff_hot | met |
+| mos_junction_edges, sg13_hv MOS drain or source to bulk (reported) | at most 1.6 V | 2.56 V | 2.67 V | ff_hot | missed, reported |
+| dip_q1 to dip_q2r, worst HBT of Q1, Q2, Q1r and Q2r in a 1 us supply dip with the enable held high | at most 1.4 V | | 1.14 V (dip_q1r) | ff_hot | met |
+| dip_q3, Q3 in the dip | at most 3.8 V | 1.84 V | 1.87 V | ss_cold | met |
+| dip_q3_base, Q3 reversed base current in the dip | at most 1.0 | 0.34 | 0.49 | ff_hot | met |
+| mos_stress_dip, sg13_hv MOS in the dip | at most 3.0 V | 2.57 V | 2.63 V | ff_hot | met |
+| loss_q1, Q1 with the reference removed while enabled | at most 1.4 V | 1.57 V | 1.68 V | skew_hot | missed, pending |
+| loss_q1r, Q1r with the reference removed while enabled | at most 1.4 V | 1.61 V | 1.75 V | ss_hot | missed, pending |
+| loss_q2, loss_q2r, loss_q3, the other HBTs in the same case | at most 1.4 V, 1.4 V, 3.8 V | | 1.35 V, 0.82 V, 1.54 V | ff_hot, ss_cold, ss_cold | met |
+| vbc_follower, Q1 forward Vbc settled (reported) | at most 0.3 V | 0.02 V | 0.26 V | ss_hot | met |
 | vce_off_gain, Q2 with the enable low (reported) | at most 3.8 V | 2.08 V | 2.34 V | ff_hot | met |
 | vce_off_cascode, Q3 with the enable low (reported) | at most 1.4 V | 0.42 V | 0.57 V | ss_cold | met |
-| model_gain, model gain at 2 GHz in Icarus | 11.0 to 14.0 dB | 12.63 dB | 11.72 dB | skew_hot | met |
-| edge_rise_q1, edge_fall_q1, Q1 over the enable edges | at most 1.4 V | 2.46 V, 2.45 V | 2.59 V, 2.57 V | ff_hot | missed, pending |
-| edge_rise_q2, edge_fall_q2, Q2 over the enable edges | at most 1.4 V | 1.18 V, 1.70 V | 1.35 V, 1.93 V | ff_hot | rise met, fall missed, pending |
-| edge_rise_q1r, edge_fall_q1r, Q1r over the enable edges | at most 1.4 V | 1.70 V, 1.68 V | 1.90 V, 1.88 V | ff_hot | missed, pending |
-| edge_rise_q2r, edge_fall_q2r, Q2r over the enable edges | at most 1.4 V | 0 V, 1.07 V | 0 V, 1.17 V | ss_cold | met |
-| edge_rise_q3, edge_fall_q3, Q3 over the enable edges | at most 3.8 V | 1.37 V, 1.45 V | 1.42 V, 1.51 V | ss_cold | met |
-| edge_q3_base, Q3 reversed base current in fifteenths of the divider current | at most 1.0 | 0.010 | 0.018 | ss_cold | met |
-| vbc_follower, Q1 forward Vbc settled (reported) | at most 0.3 V | 0.02 V | 0.26 V | ss_hot | met |
+| model_gain, model gain at 2 GHz in Icarus | 11.0 to 14.0 dB | 12.67 dB | 11.77 dB | skew_hot | met |
 | density_rf, Rf (rppd) RMS at P1dB | at most 1.2 mA/um | 0.99 | 1.12 | ff_hot | met |
-| density_rout, Rout (rsil) | at most 2.0 mA/um | 1.39 | 1.44 | ff_hot | met |
-| density_ballast, worst Q2 ballast (rsil) | at most 2.0 mA/um | 2.05 | 2.14 | ff_hot | missed, pending |
+| density_rout, Rout (rsil) | at most 2.0 mA/um | 1.40 | 1.45 | ff_hot | met |
+| density_ballast, worst Q2 ballast (rsil) | at most 2.0 mA/um | 1.76 | 1.84 | ff_hot | met |
 | density_r1, R1 (rppd) | at most 1.2 mA/um | 1.01 | 1.04 | ff_hot | met |
 | density_rc1, Rc1 (rsil) | at most 2.0 mA/um | 1.32 | 1.37 | skew_hot | met |
+| q3_base_p1db, signed average Q3 base current at the p1db step nearest P1dB, in fifteenths of the divider current | -1.0 to 1.0 | 2.60 | 4.53 | ss_hot | missed, pending |
 
 Four planted faults are patches that the faults check applies to a copy of
 the project, and each must turn a passing item into a failing one.
@@ -106,28 +124,34 @@ the project, and each must turn a passing item into a failing one.
 
 The drawn amplifier has a configuration of its own,
 `signoff/gain_block_layout.toml`, which ends SIGNOFF PASS. The drawn cell
-has no violation of the kit's main DRC rule deck, LVS matches 51 devices and
-6 ports, extraction gives 1019 fF of wiring, and S21 runs from 11.63 dB
-(skew_hot) to 13.24 dB (ss_cold). Two DRC rule groups were not run. The
-density rules were left out because the cell is an IP block whose metal fill
-is done at chip level, and the antenna rules because the sign-off command
-does not run them. The drawn area is
-54,112 um2 (339.9 um by 159.2 um) and does not bind. The picture below is
-made by `make layout-png` from the GDS that `make layout` draws.
+has no violation of the kit's main DRC rule deck, LVS matches 68 devices and
+6 ports, extraction gives 1580 fF of wiring, and S21 runs from 11.65 dB
+(skew_hot) to 13.24 dB (ss_cold). The density rules were not run, because
+the cell is an IP block whose metal fill is done at chip level. The sign-off
+command runs no antenna rules, so `make antenna`, part of `make test`, runs
+the kit's antenna deck on the cell (31 rules, no violation) and the item
+stands in the pending list with a reason that starts with 'tool:'. The
+drawn area is 62,508 um2 (339.9 um by 183.9 um) and does not bind. The
+picture below is made by `make layout-png` from the GDS that `make layout`
+draws.
 
 ![Layout of the gain block](doc/layout.png)
 
 The layout configuration ends SIGNOFF PASS. The main configuration ends
-SIGNOFF OPEN, because seven rows of the project's own are missed and stand
-in `signoff/pending` with their figures. The enable edges take Q1 and Q1r
-past 1.4 V while they conduct, and the disable edge does the same to Q2. A
-bias-following clamp on the follower collectors with a delayed foot switch
-met those rows on the schematic, but its own clamp devices pass BVceo, so it
-is not built (design notes, entries 22, 23 and 26, and design review,
-section 6). The Q2 ballasts carry 2.14 mA/um RMS at P1dB fast and hot
-against 2.0 mA/um, and mu to 100 GHz with the drawn paths' parasitics is
-1.045 at ff_hot. Every row of the specification is met, and vce_follower is
-now met at every corner with Rc1 of rsil. The datasheet, `doc/datasheet.rst`, gives
+SIGNOFF OPEN, because three rows of the project's own are missed and stand
+in `signoff/pending` with their figures, each after three recorded
+attempts. With the reference removed while the enable is high, Q1 and Q1r
+hold themselves on by avalanche at up to 1.68 V and 1.75 V, because the
+collector header follows the enable and not the reference (design notes,
+entry 28), so the datasheet makes the order of reference and enable an
+operating condition. At compression Q3 saturates and draws a forward base
+current of up to 4.5 fifteenths of the divider current (ss_hot), which a
+stiffer divider only deepens (design notes, entry 30). Every row of the
+specification is met, and every HBT stays inside its rating at compression,
+on both enable edges and in a supply dip. The main configuration took
+46 minutes on 8 cores while other runs shared them, and its faults check
+alone 22 minutes, because two planted faults rerun the model bench at five
+corners. The datasheet, `doc/datasheet.rst`, gives
 every figure with its source and run, the curves, the reliability figures,
 the layout and the model. The real-number model is `model/gain_block_model.sv`,
 and its 32-tone dynamic range is in `doc/multitone.rst`. The S-parameters of
