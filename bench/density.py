@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 from measure import p1db, q3_base
-from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,
-                                  place_netlist, read_netlist, run_deck)
+from measure.flat_netlist import (CELL, bench_paths, insert_sense, new_net, place_netlist,
+                                  read_netlist, run_deck)
 from measure.signals import MeasureError, read_wrdata, run
 
 P1DB_DECK  = ROOT / "bench" / "p1db.sp"
@@ -164,16 +164,7 @@ def insert_terminal_senses(netlist, senses=TERMINAL_SENSES):
     """Put a 0 V source in front of each group of terminals; return (column, vector) pairs."""
     columns = []
     for column, net, model, touching, terminals in senses:
-        behind = new_net(netlist, net, f"_{column}")
-        moves = move_terminals(netlist, Selector(net, model, touching), behind,
-                               f"sense {column}")
-        if len(moves) != terminals:
-            raise MeasureError(f"sense {column}: {len(moves)} {model} terminals on {net}, "
-                               f"expected {terminals}")
-        source = f"Vsense_{column}"
-        netlist.elements.append(f"{source} {net} {behind} dc 0")
-        netlist.notes.append(f"{column}: {terminals} {model} terminal(s) moved from {net} "
-                             f"to {behind} behind {source}")
+        source = insert_sense(netlist, column, net, model, touching, terminals)
         columns.append((column, f"i(v.{INSTANCE}.{source.lower()})"))
     columns.append((q3_base.B3_COLUMN, f"v({INSTANCE}.{B3_NET})"))
     return columns

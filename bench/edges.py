@@ -6,8 +6,8 @@ import sys
 from collections import namedtuple
 
 from measure import edges, mos_stress
-from measure.flat_netlist import (CELL, Selector, bench_paths, move_terminals, new_net,
-                                  place_netlist, read_netlist, run_deck)
+from measure.flat_netlist import (CELL, bench_paths, insert_sense, place_netlist, read_netlist,
+                                  run_deck)
 from measure.signals import ArgumentParser, MeasureError, run
 
 RECORD     = "edges.dat"
@@ -106,20 +106,8 @@ VOLTAGES = {
 
 def add_senses(netlist, senses=SENSES):
     """Put a 0 V source in front of each group of terminals; return the source names."""
-    sources = {}
-    for name, net, model, touching, terminals in senses:
-        behind = new_net(netlist, net, f"_{name}")
-        moves = move_terminals(netlist, Selector(net, model, touching), behind,
-                               f"sense {name}")
-        if len(moves) != terminals:
-            raise MeasureError(f"sense {name}: {len(moves)} {model} terminals on {net} "
-                               f"touching {touching}, expected {terminals}")
-        source = f"Vsense_{name}"
-        netlist.elements.append(f"{source} {net} {behind} dc 0")
-        netlist.notes.append(f"sense {name}: {terminals} terminal(s) moved from {net} "
-                             f"to {behind} behind {source}")
-        sources[name] = source
-    return sources
+    return {name: insert_sense(netlist, name, net, model, touching, terminals)
+            for name, net, model, touching, terminals in senses}
 
 
 def mos_probes(netlist):

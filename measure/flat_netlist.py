@@ -222,6 +222,21 @@ def move_terminals(netlist, selector, behind, label):
     return moves
 
 
+def insert_sense(netlist, name, net, model, touching, terminals):
+    """A 0 V source in front of a group of terminals, whose current is their sum; returns its name."""
+    behind = new_net(netlist, net, f"_{name}")
+    moves = move_terminals(netlist, Selector(net, model, touching), behind, f"sense {name}")
+    if len(moves) != terminals:
+        near = f" touching {touching}" if touching else ""
+        raise MeasureError(f"sense {name}: {len(moves)} {model} terminals on {net}{near}, "
+                           f"expected {terminals}")
+    source = f"Vsense_{name}"
+    netlist.elements.append(f"{source} {net} {behind} dc 0")
+    netlist.notes.append(f"sense {name}: {terminals} {model} terminal(s) moved from {net} "
+                         f"to {behind} behind {source}")
+    return source
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
