@@ -148,9 +148,10 @@ operating condition. At compression Q3 saturates and draws a forward base
 current of up to 4.5 fifteenths of the divider current (ss_hot), which a
 stiffer divider only deepens (design notes, entry 30). Every row of the
 specification is met, and every HBT stays inside its rating at compression,
-on both enable edges and in a supply dip. The main configuration took
-46 minutes on 8 cores while other runs shared them, and its faults check
-alone 22 minutes, because two planted faults rerun the model bench at five
+on both enable edges and in a supply dip. `.ci/run` on a clean clone with
+an empty HOME took 38 minutes on 8 cores, over the 30 minutes that CI aims
+at. The main configuration's rows took 20 minutes and its faults check
+16 minutes, because two planted faults rerun the model bench at five
 corners. The datasheet, `doc/datasheet.rst`, gives
 every figure with its source and run, the curves, the reliability figures,
 the layout and the model. The real-number model is `model/gain_block_model.sv`,
