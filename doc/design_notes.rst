@@ -487,7 +487,7 @@ kept), Q1 and Q1r hold themselves on by avalanche at 1.61 V to 1.82 V and
 1.70 V to 1.85 V, as in the circuit before the header. Their reversed base
 currents hold the reference node near 1.2 V. Three detectors that turn the
 header off when the reference is lost were run at the five corners on the
-schematic.
+schematic, in study decks of 2026-12-24 outside the repository.
 
 1. One voltage threshold on the reference node. With the header off and
    the reference present the node sits at 1.17 V to 1.37 V, because the
@@ -534,9 +534,12 @@ repository.
 At the step of the p1db bench nearest P1dB, Q3 draws a forward base current
 of 95 uA (skew_hot) to 335 uA (ss_hot) on average over the analysed window,
 2.7 (tt) and 4.5 (ss_hot) fifteenths of the divider current, and b3 falls
-by up to 131 mV. Q3 saturates at the troughs of the output swing, which is
-what compresses the amplifier. A stiffer divider was tried on the extracted
-netlist by widening Rtop and Rbot.
+by up to 131 mV, in signoff sim runs of the density bench of 2026-12-23 on
+the extracted layout before the header was drawn. Q3 saturates at the
+troughs of the output swing, which is what compresses the amplifier. A
+stiffer divider was tried by widening Rtop and Rbot in copies of the
+extracted netlist of those runs, outside the repository, on 2026-12-23 and
+2026-12-24.
 
 1. Twice the divider current at tt: 251 uA, 1.74 fifteenths.
 2. Three times at tt: 260 uA, 1.24 fifteenths.
