@@ -825,3 +825,9 @@ other than ss_cold and ff_hot were not run.
      - low
      - None yet. The edge benches run no mismatch samples in CI.
      - open, no mismatch run of the edge benches
+   * - 65
+     - Raised after the review: a 100 us enable rise takes Q1 and Q1r past
+       BVceo at ff_hot near the inverter threshold.
+     - medium
+     - Operating condition: 1 ns enable edges (datasheet, section 2).
+     - edges bench at 1 ns only; no slow-edge bench

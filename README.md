@@ -197,7 +197,7 @@ The top cell `gain_block` has the ports below.
 | in | input | RF input, DC coupled at the core, sits at the collector voltage |
 | out | output | RF output, fed from vcc through the off-chip choke |
 | iref | input | 100 uA reference current, sunk by the replica; present before en rises and while en is high |
-| en | input | high enables the amplifier |
+| en | input | high enables the amplifier; driven through 1 kohm with 1 ns edges, for which the edge ratings hold |
 | vcc | supply | 2.375 V to 2.625 V |
 | gnd | supply | ground and substrate |
 
